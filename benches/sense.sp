@@ -1,0 +1,327 @@
+sense loop gain, calibration threshold, power-down shift, feed resistance, settling
+.include circuit/pa_rf.sp
+
+.param b0=1 b1=1 b2=1 b3=1 b4=0 bh=1
+
+* SUPPLIES AND HOST
+vsupply vcc 0 {vcc}
+vlogic vdd 0 {vdd}
+vmirrorsupply mirrorvcc 0 {vcc}
+vdacsupply dacvcc 0 {vcc}
+vmeter vcc pavcc dc 0
+ihost iref 0 50u
+xpin iref 0 cap_cmim w=36u l=36u
+
+* CODE AND CONTROL, LEVEL SHIFTER OUTPUTS
+* vstep adds bit 3 for the settling run, through a level shifter's output
+* resistance; it is zero in every operating point.
+vd0 d0 0 {b0*vcc}
+vd1 d1 0 {b1*vcc}
+vd2 d2 0 {b2*vcc}
+vd3 d3held 0 {b3*vcc}
+vstep d3step d3held dc 0 pwl(0 0 100n 0 101n {vcc} 600n {vcc} 601n 0)
+xstepsource d3step d3 0 rppd w=0.5u l=5u
+vd4 d4 0 {b4*vcc}
+vhalf half 0 {bh*vcc}
+vpd pd 0 dc 0 ac 0
+
+* BIAS
+xdac dacvcc 0 iref vgref idac d0 d1 d2 d3 d4 half bias_dac
+xmirror mirrorvcc vdd 0 vgref idac feed pd vrep vref ready bias_mirror
+
+* RF PATH AS THE ARRAY'S LOAD ON THE FEED
+vfeedmeter feed feedrf dc 0
+ifeedprobe 0 feed dc 0 ac 0
+xpa rfin rfout pavcc 0 feedrf pa_rf
+rsource rfin 0 50
+rload rfout 0 50
+
+* COMPARATOR INPUTS
+xinputrep vrep 0 cap_cmim w=8u l=8u
+xinputref vref 0 cap_cmim w=8u l=8u
+
+* LOOP PROBES
+* Each probe sits across a 270 ohm input resistor of the block. The resistor
+* is shorted by the probe, so its current (vprobe/R) is added back to the
+* probe current; xsample gives R at this corner.
+vprobe1 xmirror.senseinput xmirror.collector dc 0 ac 0
+iprobe1 0 xmirror.senseinput dc 0 ac 0
+vprobe2 xmirror.copyinput xmirror.cdrain dc 0 ac 0
+iprobe2 0 xmirror.copyinput dc 0 ac 0
+xsample sample 0 0 rppd w=1u l=0.9u
+vsample sample 0 dc 1m
+xquiet quiet 0 0 rppd w=6u l=34u
+
+.control
+option method=gear
+save v(vrep) v(vref) v(feed) v(d0) v(d1) v(d2) v(d3) v(d4) v(vcc) v(xmirror.collector) v(xmirror.cdrain) v(xmirror.sgate) v(xmirror.cgate) v(xmirror.senseinput) v(xmirror.copyinput) v(quiet) v(ready) i(vmeter) i(vmirrorsupply) i(vdacsupply) i(vsample) i(vfeedmeter) vprobe1#branch vprobe2#branch
+op
+let vccvalue = v(vcc)
+set vccvalue = "$&vccvalue"
+
+* CODE SEARCH, MSB FIRST WITH THE HALF CELL ON
+alterparam b0=0
+alterparam b1=0
+alterparam b2=0
+alterparam b3=0
+alterparam b4=1
+reset
+op
+if v(vrep) gt v(vref)
+  alterparam b4=0
+end
+alterparam b3=1
+reset
+op
+if v(vrep) gt v(vref)
+  alterparam b3=0
+end
+alterparam b2=1
+reset
+op
+if v(vrep) gt v(vref)
+  alterparam b2=0
+end
+alterparam b1=1
+reset
+op
+if v(vrep) gt v(vref)
+  alterparam b1=0
+end
+alterparam b0=1
+reset
+op
+if v(vrep) gt v(vref)
+  alterparam b0=0
+end
+reset
+op
+let code = 16*v(d4)/v(vcc) + 8*v(d3)/v(vcc) + 4*v(d2)/v(vcc) + 2*v(d1)/v(vcc) + v(d0)/v(vcc)
+let code = floor(code + 0.5)
+set code = "$&code"
+echo "code = $&code"
+
+* OPERATING POINT AT THE HELD CODE
+let iarray = i(vmeter)
+let ireplica = 0
+foreach n 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
+  let ireplica = ireplica + @q.xmirror.xreplica{$n}.qnpn13g2[ic]
+end
+let systematic = 100*(iarray - ireplica)/ireplica
+let vce = v(xmirror.collector)
+let vsdsense = v(vcc) - v(xmirror.collector)
+let vsdcopy = v(vcc) - v(xmirror.cdrain)
+let vsderror = 1000*(vsdcopy - vsdsense)
+let marginlow = v(xmirror.sgate)
+if v(xmirror.cgate) lt marginlow
+  let marginlow = v(xmirror.cgate)
+end
+let marginhigh = v(vcc) - v(xmirror.sgate)
+if v(vcc) - v(xmirror.cgate) lt marginhigh
+  let marginhigh = v(vcc) - v(xmirror.cgate)
+end
+* The branches budgeted as search bias are all of the mirror's supply
+* current except the replica's, and the IREF diode's 50 uA.
+let searchbias = 1000*(-i(vmirrorsupply) - ireplica + 50u)
+let iarrayma = 1000*iarray
+let ireplicama = 1000*ireplica
+let rsample = -1m/i(vsample)
+set rsample = "$&rsample"
+set iarray = "$&iarray"
+echo "array_ma = $&iarrayma"
+echo "replica_ma = $&ireplicama"
+echo "systematic_pct = $&systematic"
+echo "vce_replica_v = $&vce"
+echo "vsd_sense_v = $&vsdsense"
+echo "vsd_copy_error_mv = $&vsderror"
+echo "amp_margin_low_v = $&marginlow"
+echo "amp_margin_high_v = $&marginhigh"
+echo "search_bias_ma = $&searchbias"
+let vrepv = v(vrep)
+let vrefv = v(vref)
+echo "vrep_v = $&vrepv"
+echo "vref_v = $&vrefv"
+
+* THRESHOLD
+* vrep - vref and the replica current at the held code and its neighbour,
+* half cell on as in the search, give by interpolation the replica current
+* at which the comparator's inputs are equal. The same two codes with PD
+* high give the array current that calibration leaves behind.
+let differencea = v(vrep) - v(vref)
+set differencea = "$&differencea"
+set replicaa = "$&ireplica"
+let neighbour = code + 1
+if differencea gt 0
+  let neighbour = code - 1
+end
+set neighbour = "$&neighbour"
+alter vpd dc=$vccvalue
+op
+let arraypda = i(vmeter)
+set arraypda = "$&arraypda"
+let pdshift = 100*(arraypda/$iarray - 1)
+echo "pd_shift_pct = $&pdshift"
+let readyv = v(ready)
+echo "ready_v = $&readyv"
+alter vpd dc=0
+let remaining = $neighbour
+let bit = 16
+foreach name b4 b3 b2 b1 b0
+  let value = 0
+  if remaining ge bit
+    let value = 1
+    let remaining = remaining - bit
+  end
+  alterparam $name = $&value
+  let bit = bit/2
+end
+reset
+op
+let differenceb = v(vrep) - v(vref)
+set differenceb = "$&differenceb"
+let replicab = 0
+foreach n 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
+  let replicab = replicab + @q.xmirror.xreplica{$n}.qnpn13g2[ic]
+end
+set replicab = "$&replicab"
+alter vpd dc=$vccvalue
+op
+let arraypdb = i(vmeter)
+alter vpd dc=0
+let fraction = $differencea/($differencea - $differenceb)
+let threshold = $replicaa + fraction*($replicab - $replicaa)
+let calibrated = $arraypda + fraction*(arraypdb - $arraypda)
+let thresholdma = 1000*threshold
+let thresholderror = 100*(threshold/6m - 1)
+let calibratederror = 100*(calibrated/6m - 1)
+echo "threshold_ma = $&thresholdma"
+echo "threshold_error_pct = $&thresholderror"
+echo "calibrated_error_pct = $&calibratederror"
+
+* BACK TO THE HELD CODE
+let remaining = $code
+let bit = 16
+foreach name b4 b3 b2 b1 b0
+  let value = 0
+  if remaining ge bit
+    let value = 1
+    let remaining = remaining - bit
+  end
+  alterparam $name = $&value
+  let bit = bit/2
+end
+reset
+op
+
+* FEED SOURCE RESISTANCE
+* A unit current into the feed splits between the block and the RF path;
+* the block's share over the feed voltage gives its source resistance.
+alter ifeedprobe acmag=1
+ac lin 1 1k 1k
+let feedohm = real(v(feed)/(1 - vfeedmeter#branch))
+echo "feed_source_ohm = $&feedohm"
+alter ifeedprobe acmag=0
+
+* SENSE LOOP
+alter vprobe1 acmag=1
+ac dec 20 1k 10g
+let v1 = v(xmirror.senseinput)
+let i1 = vprobe1#branch + 1/$rsample
+set injection1 = $curplot
+alter vprobe1 acmag=0
+alter iprobe1 acmag=1
+ac dec 20 1k 10g
+alter iprobe1 acmag=0
+let v1 = {$injection1}.v1
+let i1 = {$injection1}.i1
+let v2 = v(xmirror.senseinput)
+let i2 = vprobe1#branch
+let d = 2*(i1*v2 - v1*i2) + v1 + i2
+let loop1 = -1/(1 - 1/d)
+let gain1 = db(loop1)
+let phase1 = 180/pi*cph(loop1)
+let unity1 = -1
+meas ac unity1 when gain1=0 fall=1
+if unity1 gt 0
+  meas ac phaseunity1 find phase1 at=unity1
+  let margin1 = 180 + phaseunity1
+  echo "unity_gain_hz = $&unity1"
+  echo "phase_margin_deg = $&margin1"
+else
+  echo "sense loop gain never crosses 0 dB"
+end
+let dcgain1 = gain1[0]
+echo "loop_gain_db = $&dcgain1"
+
+* CASCODE LOOP
+alter vprobe2 acmag=1
+ac dec 20 1k 10g
+let v1 = v(xmirror.copyinput)
+let i1 = vprobe2#branch + 1/$rsample
+set injection2 = $curplot
+alter vprobe2 acmag=0
+alter iprobe2 acmag=1
+ac dec 20 1k 10g
+alter iprobe2 acmag=0
+let v1 = {$injection2}.v1
+let i1 = {$injection2}.i1
+let v2 = v(xmirror.copyinput)
+let i2 = vprobe2#branch
+let d = 2*(i1*v2 - v1*i2) + v1 + i2
+let loop2 = -1/(1 - 1/d)
+let gain2 = db(loop2)
+let phase2 = 180/pi*cph(loop2)
+let unity2 = -1
+meas ac unity2 when gain2=0 fall=1
+if unity2 gt 0
+  meas ac phaseunity2 find phase2 at=unity2
+  let margin2 = 180 + phaseunity2
+  echo "unity_gain2_hz = $&unity2"
+  echo "phase_margin2_deg = $&margin2"
+else
+  echo "cascode loop gain never crosses 0 dB"
+end
+let dcgain2 = gain2[0]
+echo "loop_gain2_db = $&dcgain2"
+
+* NOISE AT VREP
+* The floor of R_rep alone is sqrt(4kT x 1.5 kohm), about 5 nV/rtHz. The
+* isolated twin xquiet must show that floor, else the rppd model is silent in
+* .noise and the comparator's noise estimate would be wrong.
+noise v(vrep) vpd dec 10 1k 100meg
+setplot previous
+let vnnv = 1e9*onoise_spectrum[30]
+let fnoise = frequency[30]
+echo "noise frequency $&fnoise Hz"
+echo "vrep_noise_nv_rthz = $&vnnv"
+noise v(quiet) vpd dec 10 1k 100meg
+setplot previous
+let rnnv = 1e9*onoise_spectrum[30]
+echo "rppd_noise_nv_rthz = $&rnnv"
+
+* SETTLING
+* Code 16 to 24 and back with the loops closed, the largest step of the
+* search; vrep must come within 0.1 mV of its final value.
+alterparam b0=0
+alterparam b1=0
+alterparam b2=0
+alterparam b3=0
+alterparam b4=1
+reset
+tran 0.5n 1100n
+let vr = v(vrep)
+meas tran finalup avg vr from=580n to=600n
+meas tran finaldown avg vr from=1080n to=1100n
+let late = (abs(vr - finalup) gt 0.1m)*(time gt 100n)*(time lt 600n)
+let settleup = 1e9*(vecmax(late*time) - 100n)
+let late = (abs(vr - finaldown) gt 0.1m)*(time gt 600n)
+let settledown = 1e9*(vecmax(late*time) - 600n)
+let settle = settleup
+if settledown gt settle
+  let settle = settledown
+end
+echo "settle_up_ns = $&settleup"
+echo "settle_down_ns = $&settledown"
+echo "settle_ns = $&settle"
+.endc
+.end

@@ -1,0 +1,117 @@
+import os
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches", "post"))
+import calibration  # noqa: E402
+import top  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+VDD = 1.2
+BASE_A, PER_CODE_A = 4.0e-3, 0.12e-3     # array current = base + per_code x units
+VOLTS_PER_AMP = 50.0                      # vrep - vref against the array current's error
+PD_SHIFT = 0.01
+
+
+def search(target):
+    """Trial codes of the search and the held code, for a real-valued target."""
+    code, trials = 0, []
+    for bit in (16, 8, 4, 2, 1):
+        trial = code | bit
+        trials.append(trial)
+        if trial <= target:
+            code = trial
+    return trials, code
+
+
+def synthetic(target, threshold_error=0.0, decisions=5, done_rises=True, t_stop=5e-6):
+    """A calibration run with exact bit levels, 1 ns edges, settled currents."""
+    t = np.linspace(0, t_stop, 50001)
+    trials, held = search(target)
+    edges = [1.5e-6 + 0.5e-6 * k for k in range(decisions)]
+    t_done = edges[-1] + 0.1e-6
+    code = np.full(t.size, 16)
+    for k, trial in enumerate(trials[:decisions]):
+        code[t >= edges[k] - 0.4e-6] = trial
+    after = t >= t_done
+    code[after] = held
+    current = BASE_A + PER_CODE_A * code
+    balance = 6e-3 * (1 + threshold_error)
+    difference = VOLTS_PER_AMP * (current - balance)
+    current[after] = (BASE_A + PER_CODE_A * (held + 0.5)) * (1 + PD_SHIFT)
+    wave = {"time": t, "vdd": np.full(t.size, VDD), "vcc": np.full(t.size, 1.3),
+            "vref": np.full(t.size, 0.3), "vrep": 0.3 + difference, "i_array": current,
+            "replica_collector": np.full(t.size, 1.2),
+            "done": np.where(after & done_rises, VDD, 0.0),
+            "cmp_clk": np.zeros(t.size), "i_vcc": -current - 0.8e-3, "i_vdd": np.full(t.size, -10e-6)}
+    for edge in edges:
+        wave["cmp_clk"][(t >= edge) & (t < edge + 50e-9)] = VDD
+    for bit in range(5):
+        wave[f"code{bit}"] = np.where((code >> bit) & 1, VDD, 0.0)
+    return wave, held
+
+
+class Calibration(unittest.TestCase):
+    def test_held_code_and_errors(self):
+        target = (6e-3 - BASE_A) / PER_CODE_A  # 16.67 units
+        wave, held = synthetic(target)
+        figures, window = calibration.analyse(wave, t_stop=5e-6)
+        self.assertEqual(held, 16)
+        self.assertEqual(figures["code"], 16)
+        quiescent = (BASE_A + PER_CODE_A * 16.5) * (1 + PD_SHIFT)
+        self.assertAlmostEqual(figures["iq_ma"], 1e3 * quiescent, places=6)
+        self.assertAlmostEqual(figures["iq_error_pct"], 100 * abs(quiescent / 6e-3 - 1), places=4)
+        self.assertAlmostEqual(figures["iq_pretrim_error_pct"], 100 * ((BASE_A + PER_CODE_A * 16) / 6e-3 - 1), places=4)
+        self.assertAlmostEqual(figures["pd_shift_pct"], 100 * PD_SHIFT, places=3)
+        self.assertAlmostEqual(figures["threshold_pct"], 0.0, places=3)
+        self.assertAlmostEqual(figures["lsb_pct"], 2.0, places=3)
+        self.assertAlmostEqual(calibration.quiescent_supply_ma(wave, window), 1e3 * quiescent + 0.81, places=5)
+
+    def test_threshold_error_is_found_with_either_sign(self):
+        for error in (0.03, -0.02):
+            wave, _ = synthetic(20.3, threshold_error=error)
+            figures, _ = calibration.analyse(wave, t_stop=5e-6)
+            self.assertAlmostEqual(figures["threshold_pct"], 100 * error, places=3)
+
+    def test_error_below_target_reads_positive(self):
+        wave, held = synthetic(9.9)
+        figures, _ = calibration.analyse(wave, t_stop=5e-6)
+        self.assertEqual(held, 9)
+        self.assertGreater(figures["iq_error_pct"], 0)
+
+    def test_missing_decision_fails(self):
+        wave, _ = synthetic(12.2, decisions=4)
+        with self.assertRaises(MeasureError):
+            calibration.analyse(wave, t_stop=5e-6)
+
+    def test_no_done_fails(self):
+        wave, _ = synthetic(12.2, done_rises=False)
+        with self.assertRaises(MeasureError):
+            calibration.analyse(wave, t_stop=5e-6)
+
+    def test_too_little_quiet_time_fails(self):
+        wave, _ = synthetic(12.2, t_stop=4.3e-6)
+        with self.assertRaises(MeasureError):
+            calibration.analyse(wave, t_stop=4.3e-6)
+
+
+class Parameters(unittest.TestCase):
+    def test_reads_and_refuses(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "top_params.txt")
+            with open(path, "w") as handle:
+                handle.write("freq_hz = 2.7E+10\npavail_dbm = 3\nt_rf = 5e-06\nt_drive = 2e-08\n")
+            self.assertEqual(top.read_parameters(path)["freq_hz"], 27e9)
+            with open(path, "w") as handle:
+                handle.write("freq_hz = 2.7E+10\npavail_dbm = \n")
+            with self.assertRaises(MeasureError):
+                top.read_parameters(path)
+            with self.assertRaises(MeasureError):
+                top.read_parameters(os.path.join(folder, "none.txt"))
+
+
+if __name__ == "__main__":
+    unittest.main()

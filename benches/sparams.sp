@@ -12,7 +12,8 @@ biref iref 0 i={50u*min(1,max(0,v(iref)/50m))}
 
 * HELD LOGIC OUTPUTS
 * The code under search, half cell on and PD high, as after calibration.
-* Each output hangs from the VDD rail, so vlogic carries what it draws.
+* Each output hangs from the VDD rail, so vlogic carries what it draws, and
+* each source holds its output's drop below VDD.
 vcode0 vdd c0 dc {vdd*(1 - floor(code/1) + 2*floor(code/2))}
 vcode1 vdd c1 dc {vdd*(1 - floor(code/2) + 2*floor(code/4))}
 vcode2 vdd c2 dc {vdd*(1 - floor(code/4) + 2*floor(code/8))}
@@ -29,7 +30,6 @@ vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 xdut rfin rfout vcc vdd 0 iref c0 c1 c2 c3 c4 half pd cmpclk cmp ready iseran_pa_analog
 
 .control
-option method=gear
 * BIAS SEARCH
 * Successive approximation for the highest code at or under 6 mA, then the
 * nearer of it and the code above. The last rejected trial is always the

@@ -1,54 +1,87 @@
 zload: collector impedance of the output network with the array biased
-.include circuit/pa_rf.sp
+.include circuit/iseran_pa.sp
+.param code=16
 
-* SUPPLY
+* SUPPLIES
 vsupply vcc 0 {vcc}
-vlogic vdd 0 {vdd}  ; logic rail, unused by the RF path
-vmeter vcc pavcc dc 0  ; array collector current
+vlogic vdd 0 {vdd}
+
+* HOST REFERENCE
+* 50 uA out of the pin; compliance ends near 50 mV as a real mirror's would
+biref iref 0 i={50u*min(1,max(0,v(iref)/50m))}
+
+* HELD LOGIC OUTPUTS
+* The code under search, half cell on and PD high, as after calibration.
+* Each output hangs from the VDD rail, so vlogic carries what it draws, and
+* each source holds its output's drop below VDD.
+vcode0 vdd c0 dc {vdd*(1 - floor(code/1) + 2*floor(code/2))}
+vcode1 vdd c1 dc {vdd*(1 - floor(code/2) + 2*floor(code/4))}
+vcode2 vdd c2 dc {vdd*(1 - floor(code/4) + 2*floor(code/8))}
+vcode3 vdd c3 dc {vdd*(1 - floor(code/8) + 2*floor(code/16))}
+vcode4 vdd c4 dc {vdd*(1 - floor(code/16) + 2*floor(code/32))}
+vhalf vdd half dc 0
+vpd vdd pd dc 0
+vcmpclk vdd cmpclk dc {vdd}
 
 * TERMINATIONS
 rsource rfin 0 50
 rload rfout 0 50
 
-xpa rfin rfout pavcc 0 feed pa_rf
-vbase feedstub feed dc 0
+xdut rfin rfout vcc vdd 0 iref c0 c1 c2 c3 c4 half pd cmpclk cmp ready iseran_pa_analog
 
 * PROBE
 * A unit AC current into the array's collector bus, so V is Z.
-iprobe 0 xpa.collector dc 0 ac 1
-
-* BIAS STUB
-iref vcc ref dc 750u
-xref0 ref ref 0 0 npn13G2 nx=1
-xref1 ref ref 0 0 npn13G2 nx=1
-xref2 ref ref 0 0 npn13G2 nx=1
-xref3 ref ref 0 0 npn13G2 nx=1
-xref4 ref ref 0 0 npn13G2 nx=1
-xref5 ref ref 0 0 npn13G2 nx=1
-xref6 ref ref 0 0 npn13G2 nx=1
-xref7 ref ref 0 0 npn13G2 nx=1
-xfeed ref feedstub 0 rppd w=4u l=0.5u  ; about 50 ohm
+iprobe 0 xdut.xrf.collector dc 0 ac 1
 
 .control
-* BIAS STUB SEARCH
-* Scale the reference current until the array draws 6 mA.
-let iset = 750e-6
-let icollector = 0
-let step = 0
-while step lt 6
-  alter iref dc = $&iset
+* BIAS SEARCH
+* Successive approximation for the highest code at or under 6 mA, then the
+* nearer of it and the code above. The last rejected trial is always the
+* code above, so only code 0 needs a sixth operating point.
+set accepted = 0
+set ilow = 0
+set ihigh = 0
+foreach weight 16 8 4 2 1
+  let trial = $accepted + $weight
+  alterparam code = $&trial
+  reset
   op
-  let icollector = i(vmeter)
-  let iset = iset * 6e-3 / icollector
-  let step = step + 1
+  let iarray = i(l.xdut.xrf.xout.xsupply.l1)
+  if iarray le 6e-3
+    set accepted = "$&trial"
+    set ilow = "$&iarray"
+  else
+    set ihigh = "$&iarray"
+  end
 end
-let iq_ma = icollector*1e3
-print iq_ma
+if $accepted eq 0
+  alterparam code = 0
+  reset
+  op
+  let iarray = i(l.xdut.xrf.xout.xsupply.l1)
+  set ilow = "$&iarray"
+end
+let code = $accepted
+let iarray = $ilow
+if $accepted lt 31
+  if $ihigh - 6e-3 lt 6e-3 - $ilow
+    let code = $accepted + 1
+    let iarray = $ihigh
+  end
+end
+let iq_ma = iarray*1e3
+print code iq_ma
+if abs(iq_ma - 6) gt 0.6
+  echo "error: no code brings the array within 10% of 6 mA"
+  quit 1
+end
+alterparam code = $&code
+reset
 
 * SWEEP
 * 0.25 GHz steps from 10 GHz; point n is at 10 + n/4 GHz.
 ac lin 361 10e9 100e9
-let z = v(xpa.collector)
+let z = v(xdut.xrf.collector)
 let zmag = mag(z)
 let zre = real(z)
 if abs(real(frequency[56]) - 24e9) gt 1e6 or abs(real(frequency[320]) - 90e9) gt 1e6

@@ -27,7 +27,7 @@ def search(target):
     return trials, code
 
 
-def synthetic(target, threshold_error=0.0, decisions=5, done_rises=True, t_stop=5e-6):
+def synthetic(target, threshold_error=0.0, decisions=5, done_rises=True, t_stop=5e-6, glitch=False):
     """A calibration run with exact bit levels, 1 ns edges, settled currents."""
     t = np.linspace(0, t_stop, 50001)
     trials, held = search(target)
@@ -45,10 +45,17 @@ def synthetic(target, threshold_error=0.0, decisions=5, done_rises=True, t_stop=
     wave = {"time": t, "vdd": np.full(t.size, VDD), "vcc": np.full(t.size, 1.3),
             "vref": np.full(t.size, 0.3), "vrep": 0.3 + difference, "i_array": current,
             "replica_collector": np.full(t.size, 1.2),
-            "done": np.where(after & done_rises, VDD, 0.0),
+            "done": np.where(after & done_rises, VDD, 0.0), "rst_n": np.where(t >= 1e-6, VDD, 0.0),
             "cmp_clk": np.zeros(t.size), "i_vcc": -current - 0.8e-3, "i_vdd": np.full(t.size, -10e-6)}
     for edge in edges:
         wave["cmp_clk"][(t >= edge) & (t < edge + 50e-9)] = VDD
+    if glitch:
+        # outputs at mid-rail while the rail ramps, before the reset release
+        ramp = t < 0.3e-6
+        wave["vdd"] = np.where(ramp, VDD * t / 0.3e-6, VDD)
+        for name in ("done", "cmp_clk"):
+            wave[name][ramp] = wave["vdd"][ramp] * 0.6
+            wave[name][(t >= 0.3e-6) & (t < 0.35e-6)] = 0.0
     for bit in range(5):
         wave[f"code{bit}"] = np.where((code >> bit) & 1, VDD, 0.0)
     return wave, held
@@ -81,6 +88,17 @@ class Calibration(unittest.TestCase):
         figures, _ = calibration.analyse(wave, t_stop=5e-6)
         self.assertEqual(held, 9)
         self.assertGreater(figures["iq_error_pct"], 0)
+
+    def test_edges_before_the_reset_release_are_ignored(self):
+        wave, held = synthetic(20.3, glitch=True)
+        figures, _ = calibration.analyse(wave, t_stop=5e-6)
+        self.assertEqual(figures["code"], held)
+
+    def test_no_reset_release_fails(self):
+        wave, _ = synthetic(20.3)
+        wave["rst_n"] = np.zeros(wave["time"].size)
+        with self.assertRaises(MeasureError):
+            calibration.analyse(wave, t_stop=5e-6)
 
     def test_missing_decision_fails(self):
         wave, _ = synthetic(12.2, decisions=4)

@@ -30,16 +30,22 @@ def code_at(t, bits, vdd, when):
 
 
 def analyse(wave, t_stop):
-    """wave: dict of arrays (time, vdd, done, cmp_clk, code0..code4, vrep, vref,
-    i_array, replica_collector); t_stop: end of the quiet window after DONE."""
+    """wave: dict of arrays (time, vdd, rst_n, done, cmp_clk, code0..code4, vrep,
+    vref, i_array, replica_collector); t_stop: end of the quiet window after DONE."""
     t = wave["time"]
     vdd = wave["vdd"]
     bits = [wave[f"code{k}"] for k in range(5)]
 
-    edges = rising_edges(t, wave["cmp_clk"], logic_level(vdd))
+    # Outputs are only defined once reset has been released: while VDD ramps
+    # the logic's buffers can pass through mid-rail and read as edges.
+    releases = rising_edges(t, wave["rst_n"], logic_level(vdd))
+    if not releases:
+        raise MeasureError("RST_N never rose")
+    t_release = releases[0]
+    edges = [edge for edge in rising_edges(t, wave["cmp_clk"], logic_level(vdd)) if edge > t_release]
     if len(edges) != DECISIONS:
         raise MeasureError(f"{len(edges)} comparator clocks seen, expected {DECISIONS}")
-    done_edges = rising_edges(t, wave["done"], logic_level(vdd))
+    done_edges = [edge for edge in rising_edges(t, wave["done"], logic_level(vdd)) if edge > t_release]
     if not done_edges:
         raise MeasureError("DONE never rose")
     t_done = done_edges[0]

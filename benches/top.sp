@@ -4,6 +4,7 @@ iseran-pa top bench: power-up, self-calibration, then 27 GHz at 3 dBm
 .param freq=27e9
 .param pavail_dbm=3
 .param t_ramp=0.5u
+.param t_ramp_vcc={t_ramp}
 .param t_vcc=0
 .param t_vdd=0
 .param t_iref=0.2u

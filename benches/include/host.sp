@@ -1,5 +1,5 @@
 * SUPPLIES
-vvcc vcc 0 pwl(0 0 {t_vcc+1n} 0 {t_vcc+t_ramp} {vcc})
+vvcc vcc 0 pwl(0 0 {t_vcc+1n} 0 {t_vcc+t_ramp_vcc} {vcc})
 vvdd vdd 0 pwl(0 0 {t_vdd+1n} 0 {t_vdd+t_ramp} {vdd})
 
 * IREF SINK

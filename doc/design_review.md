@@ -6,15 +6,15 @@ The plan was reviewed twice before and during the first circuit, each time by re
 
 | Finding | Failing case | Severity | Fix | Test or run | Result |
 |---|---|---|---|---|---|
-| R1 | The replica ran at a lower VCE than the array, so the array ended 3 to 4.5% above what the replica reported | serious | A sense amplifier holds the replica's collector within 0.1 V of VCC through a wide HV PMOS; a second amplifier holds its 1:30 copy at the same VSD | cal without mismatch at every corner (replica VCE, systematic error), sense at every corner | replica VCE 1.198 V at VCC 1.3 V (typical) and 1.086 V at VCC 1.2 V (cold), sim cal typical and cold; sense loop phase margin 77 to 82 deg, full run |
+| R1 | The replica ran at a lower VCE than the array, so the array ended 3 to 4.5% above what the replica reported | serious | A sense amplifier holds the replica's collector within 0.1 V of VCC through a wide HV PMOS; a second amplifier holds its 1:30 copy at the same VSD | cal without mismatch at every corner (replica VCE, systematic error), sense at every corner | replica VCE 1.198 V at VCC 1.3 V (typical) and 1.086 V at VCC 1.2 V (cold), sim cal typical and cold; sense loop phase margin 77 to 82 deg and the cascode loop 54 to 64 deg, full run |
 | R2 | The collector node holds about 190 fF of array, so there was no open at 2f0 for 24 GHz | serious | Node budget 250 fF; network derived with the array's full admittance | zload at every corner, pae at 24 and 30 GHz | harmonic targets missed at every corner after three attempts (doc/failures/rf-harmonic-terminations.md); the PAE rows are met; open for the review that decides on the 48-device array |
-| R3 | The calibration budget did not close (8.6% against 8%) | serious | Replica a full copy of the array, comparator designed to 1 mV sigma, quantisation counted at the landing codes | comparator, 30 samples at every corner; cal, 30 samples at the cold corner | worst calibrated error 6.1% over 30 samples at cold, mean 1.4% (sim cal cold); comparator sigma 0.8 to 1.2 mV |
+| R3 | The calibration budget did not close (8.6% against 8%) | serious | Replica a full copy of the array, comparator designed to 1 mV sigma, quantisation counted at the landing codes | comparator, 30 samples at every corner; cal, 30 samples at the cold corner | worst calibrated error 6.1% over 30 samples at cold, mean 1.4%; comparator offset sigma 1.05 mV at typical (both full run) |
 | R4 | The DAC half-span sat on the 30% row | serious | 31 fixed units with binary cells of 1 to 16 units, cells switched at the gate | dac at every corner; a planted fixed cell of 48 units must fail it | 33.3% at every corner; the planted fault reads 24.4% (sim dac typical on the patched copy) |
 | R5 | The model's fit was underdetermined | serious | Four to six drive levels at 24, 27 and 30 GHz, 27 GHz at 3 dBm held out | model bench | open: the model is not built yet |
-| R6 | Calibration could run before the bias exists | serious | READY (IREF flowing) seen for 8 clocks, 8 clocks of settling a decision, level shifters low while VDD is absent | startup: VCC first, VDD first, IREF 1 us after the reset release, at typical and cold | full run, rows startup_order |
-| R7 | Collector peak at the fast corner, 24 GHz | moderate | Budget 3.4 V, base DC source under 300 ohms | pae at every corner at 24, 27 and 30 GHz | full run, row collector_peak |
+| R6 | Calibration could run before the bias exists | serious | READY (IREF flowing) seen for 8 clocks, 8 clocks of settling a decision, level shifters low while VDD is absent | startup: VCC first, VDD first, IREF 1 us after the reset release, at typical and cold | every sequence holds code 19 (typical) and 20 (cold), errors 0.58% and 0.68%, full run |
+| R7 | Collector peak at the fast corner, 24 GHz | moderate | Budget 3.4 V, base DC source under 300 ohms | pae at every corner at 24, 27 and 30 GHz | worst 3.07 V at the fast corner, 24 GHz, base DC current under drive about 0.36 mA, full run |
 | R8 | Headroom at the cold corner | moderate | Comparator VSG plus tail at most 0.7 V, DAC gate switching | comparator at cold with 0.33 V inputs; dac at cold | pair VSG 0.50 V with 0.25 V left for the tail; least DAC cell VSD 0.35 V at code 31 (sim dac cold) |
-| R9 | Top-bench run time | moderate | Coarse TSTEP with the truncation-error control resolving the RF, PAE read after 15 ns of drive | top at typical, compared with pae at the same code | the top bench takes about 16 CPU minutes a corner, not the planned 3, because the truncation-error control takes steps of about 0.2 ps during the drive; PAE agreement in the README |
+| R9 | Top-bench run time | moderate | Coarse TSTEP with the truncation-error control resolving the RF, PAE read after 15 ns of drive | top at typical, compared with pae at the same code | the top bench takes about 16 CPU minutes a corner, not the planned 3, because the truncation-error control takes steps of about 0.2 ps during the drive; top and pae agree within 0.2 points of PAE at typical, code 19 (30.6% and 30.5%, full run); at the fast corner the top bench ran past the 30-minute time-out of one run, now raised to 90 minutes |
 
 ## Second review
 

@@ -53,7 +53,7 @@ After RST_N rises the logic waits until READY (IREF is flowing) has been high fo
 
 ## Results
 
-Every figure below is on the schematic (the core is not drawn yet) and comes from `signoff run signoff/iseran_pa.toml` on commit 6a6324c, whose verdict was SIGNOFF FAIL: the top bench at the fast corner and the drive sweep ran past the 30-minute time-out of one run, which is now 90 minutes for those two benches, and the remaining failures are the rows listed in signoff/pending. The corners are typical (tt, VCC 1.3 V, VDD 1.2 V, 27 C), slow (ss, wcs, 1.2 V, 1.08 V, 85 C), fast (ff, bcs, 1.4 V, 1.32 V, -20 C) and cold (ss, wcs, 1.2 V, 1.08 V, -20 C).
+Every figure below is on the schematic (the core is not drawn yet) and comes from `signoff run signoff/iseran_pa.toml` on commit 6a6324c, whose verdict was SIGNOFF FAIL: the top bench at the fast corner and the drive sweep ran past the 30-minute time-out of one run, which is now 110 minutes for those two benches, and the remaining failures are the rows listed in signoff/pending. The corners are typical (tt, VCC 1.3 V, VDD 1.2 V, 27 C), slow (ss, wcs, 1.2 V, 1.08 V, 85 C), fast (ff, bcs, 1.4 V, 1.32 V, -20 C) and cold (ss, wcs, 1.2 V, 1.08 V, -20 C).
 
 | Row | Limit | typical | slow | fast | cold | Bench |
 |---|---|---|---|---|---|---|

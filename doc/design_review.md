@@ -14,7 +14,7 @@ The plan was reviewed twice before and during the first circuit, each time by re
 | R6 | Calibration could run before the bias exists | serious | READY (IREF flowing) seen for 8 clocks, 8 clocks of settling a decision, level shifters low while VDD is absent | startup: VCC first, VDD first, IREF 1 us after the reset release, at typical and cold | every sequence holds code 19 (typical) and 20 (cold), errors 0.58% and 0.68%, full run |
 | R7 | Collector peak at the fast corner, 24 GHz | moderate | Budget 3.4 V, base DC source under 300 ohms | pae at every corner at 24, 27 and 30 GHz | worst 3.07 V at the fast corner, 24 GHz, base DC current under drive about 0.36 mA, full run |
 | R8 | Headroom at the cold corner | moderate | Comparator VSG plus tail at most 0.7 V, DAC gate switching | comparator at cold with 0.33 V inputs; dac at cold | pair VSG 0.50 V with 0.25 V left for the tail; least DAC cell VSD 0.35 V at code 31 (sim dac cold) |
-| R9 | Top-bench run time | moderate | Coarse TSTEP with the truncation-error control resolving the RF, PAE read after 15 ns of drive | top at typical, compared with pae at the same code | the top bench takes about 16 CPU minutes a corner, not the planned 3, because the truncation-error control takes steps of about 0.2 ps during the drive; top and pae agree within 0.2 points of PAE at typical, code 19 (30.6% and 30.5%, full run); at the fast corner the top bench ran past the 30-minute time-out of one run, now raised to 90 minutes |
+| R9 | Top-bench run time | moderate | Coarse TSTEP with the truncation-error control resolving the RF, PAE read after 15 ns of drive | top at typical, compared with pae at the same code | the top bench takes about 16 CPU minutes a corner, not the planned 3, because the truncation-error control takes steps of about 0.2 ps during the drive; top and pae agree within 0.2 points of PAE at typical, code 19 (30.6% and 30.5%, full run); at the fast corner the top bench ran past the 30-minute time-out of one run, now raised to 110 minutes |
 
 ## Second review
 

@@ -57,8 +57,8 @@ Every figure below is on the schematic (the core is not drawn yet) and comes fro
 
 | Row | Limit | typical | slow | fast | cold | Bench |
 |---|---|---|---|---|---|---|
-| PAE at 27 GHz, 3 dBm, after self-calibration | at least 15% (18% typical) | 30.6% | 30.2% | timed out | 32.7% | top |
-| Calibrated array current error | at most 8% | 0.58% | 0.40% | timed out | 0.68% | top |
+| PAE at 27 GHz, 3 dBm, after self-calibration | at least 15% (18% typical) | 30.6% | 30.2% | 28.5% (1) | 32.7% | top |
+| Calibrated array current error | at most 8% | 0.58% | 0.40% | 0.02% (1) | 0.68% | top |
 | Quiescent current, both rails, after DONE | at most 14 mA | 6.88 mA | | | | top |
 | S21 at 27 GHz | at least 6 dB | 10.64 dB | 8.37 dB | 11.94 dB | 10.25 dB | sparams |
 | K, least from 1 to 90 GHz | above 1 | 1.53 | 1.94 | 1.25 | 1.53 | sparams |
@@ -75,6 +75,8 @@ Every figure below is on the schematic (the core is not drawn yet) and comes fro
 | Comparator offset, sigma of 30 samples | at most 3 mV | 1.05 mV | | | | comparator |
 | Calibration after VCC first, VDD first, late IREF | at most 8% | 0.58% | | | 0.68% | startup |
 | Logic bench failures and unknown outputs | 0 | 0 and 0 | | | | logic |
+
+(1) The top bench at the fast corner timed out in the full run; this figure is from `signoff sim signoff/iseran_pa.toml top --corner fast` on the same circuits, which took 36 CPU minutes.
 
 The top bench's PAE at 27 GHz (30.6% at typical, code 19) agrees with the pae bench at the same code (30.5%) within 0.2 points, so the coarse time step of the long run does not bias it. Its waveforms at typical are in doc/top_typical.png, drawn by tools/plot_top.py from the run folder.
 

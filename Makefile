@@ -3,16 +3,16 @@
 CONFIG  := signoff/iseran_pa.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF := signoff
-CORNER  ?= typical
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+export PDK_ROOT
+
 FREQ    ?= 27e9
-VCC     ?= 1.3
-TEMP    ?= -20
-CAL_CORNER ?= cold
 SAMPLES ?= 30
 
 RTL_IMAGE := build/rtl/sar_cal.vvp
 
-.PHONY: all rtl sparams pae cal-mc logic test clean
+.PHONY: all rtl layout layout-plots sparams pae cal-mc logic test clean
 
 all: rtl
 
@@ -26,19 +26,44 @@ $(RTL_IMAGE): rtl/sar_cal.sv
 logic:
 	bash benches/logic/run.sh
 
+# DRAWN CORE
+# The blocks share build/layout/gen, so they are drawn one after another.
+# The benches simulate the DAC and the mirror from Magic's extraction with
+# their parallel elements merged, since element by element every transient
+# ran three to five times slower.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+BLOCKS  := pa_array bias_dac bias_mirror
+
+layout:
+	mkdir -p build/layout
+	set -e; for block in $(BLOCKS); do \
+	  rm -f build/layout/$$block.gds; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$block.tcl < /dev/null > build/layout/$$block.log 2>&1; \
+	  test -s build/layout/$$block.gds || { tail -20 build/layout/$$block.log; exit 1; }; \
+	done
+	set -e; for block in bias_dac bias_mirror; do \
+	  $(SIGNOFF) extract signoff/$$block.toml $$block; \
+	  python3 tools/merge_parallel.py build/extracted/$$block.spice build/extracted/$$block.merged.spice; \
+	done
+
+layout-plots: layout
+	$(PYTHON_EXE) tools/plot_layout.py
+
 # INTEGRATOR RUNS
+# Each target has its own defaults: the RF runs at typical and VCC 1.3 V,
+# the calibration record at the cold corner and VCC 1.2 V.
 sparams: all
-	$(SIGNOFF) sim $(CONFIG) sparams --corner $(CORNER) --out build/sparams.$(CORNER)
-	@ls build/sparams.$(CORNER)/spec/sparams/*/*.s2p
+	$(SIGNOFF) sim $(CONFIG) sparams --corner $(or $(CORNER),typical) --out build/sparams.$(or $(CORNER),typical)
+	@ls build/sparams.$(or $(CORNER),typical)/spec/sparams/*/*.s2p
 
 pae: all
-	$(SIGNOFF) sim $(CONFIG) psweep --corner $(CORNER) --at freq=$(FREQ) --at vcc=$(VCC) --out build/pae.$(CORNER)
+	$(SIGNOFF) sim $(CONFIG) psweep --corner $(or $(CORNER),typical) --at freq=$(FREQ) --at vcc=$(or $(VCC),1.3) --out build/pae.$(or $(CORNER),typical)
 
 cal-mc: all
-	$(SIGNOFF) sim $(CONFIG) cal --corner $(CAL_CORNER) --samples $(SAMPLES) --at vcc=$(VCC) --at temp=$(TEMP) --out build/cal-mc.$(CAL_CORNER)
+	$(SIGNOFF) sim $(CONFIG) cal --corner $(or $(CORNER),cold) --samples $(SAMPLES) --at vcc=$(or $(VCC),1.2) --at temp=$(or $(TEMP),-20) --out build/cal-mc.$(or $(CORNER),cold)
 
 # TESTS
-test: all
+test: all layout
 	python3 -m unittest discover -s tests
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 	@echo "Open items (signoff/pending):"

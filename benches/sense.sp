@@ -1,4 +1,4 @@
-sense loop gain, calibration threshold, power-down shift, feed resistance, settling
+sense loop gains, power-down shift, feed resistance
 .include circuit/pa_rf.sp
 
 .param b0=1 b1=1 b2=1 b3=1 b4=0 bh=1
@@ -13,14 +13,10 @@ ihost iref 0 50u
 xpin iref 0 cap_cmim w=36u l=36u
 
 * CODE AND CONTROL, LEVEL SHIFTER OUTPUTS
-* vstep adds bit 3 for the settling run, through a level shifter's output
-* resistance; it is zero in every operating point.
 vd0 d0 0 {b0*vcc}
 vd1 d1 0 {b1*vcc}
 vd2 d2 0 {b2*vcc}
-vd3 d3held 0 {b3*vcc}
-vstep d3step d3held dc 0 pwl(0 0 100n 0 101n {vcc} 600n {vcc} 601n 0)
-xstepsource d3step d3 0 rppd w=0.5u l=5u
+vd3 d3 0 {b3*vcc}
 vd4 d4 0 {b4*vcc}
 vhalf half 0 {bh*vcc}
 vpd pd 0 dc 0 ac 0
@@ -103,11 +99,6 @@ echo "code = $&code"
 
 * OPERATING POINT AT THE HELD CODE
 let iarray = i(vmeter)
-let ireplica = 0
-foreach n 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
-  let ireplica = ireplica + @q.xmirror.xreplica{$n}.qnpn13g2[ic]
-end
-let systematic = 100*(iarray - ireplica)/ireplica
 let vce = v(xmirror.collector)
 let vsdsense = v(vcc) - v(xmirror.collector)
 let vsdcopy = v(vcc) - v(xmirror.cdrain)
@@ -120,97 +111,30 @@ let marginhigh = v(vcc) - v(xmirror.sgate)
 if v(vcc) - v(xmirror.cgate) lt marginhigh
   let marginhigh = v(vcc) - v(xmirror.cgate)
 end
-* The branches budgeted as search bias are all of the mirror's supply
-* current except the replica's, and the IREF diode's 50 uA.
-let searchbias = 1000*(-i(vmirrorsupply) - ireplica + 50u)
 let iarrayma = 1000*iarray
-let ireplicama = 1000*ireplica
 let rsample = -1m/i(vsample)
 set rsample = "$&rsample"
 set iarray = "$&iarray"
 echo "array_ma = $&iarrayma"
-echo "replica_ma = $&ireplicama"
-echo "systematic_pct = $&systematic"
 echo "vce_replica_v = $&vce"
 echo "vsd_sense_v = $&vsdsense"
 echo "vsd_copy_error_mv = $&vsderror"
 echo "amp_margin_low_v = $&marginlow"
 echo "amp_margin_high_v = $&marginhigh"
-echo "search_bias_ma = $&searchbias"
 let vrepv = v(vrep)
 let vrefv = v(vref)
 echo "vrep_v = $&vrepv"
 echo "vref_v = $&vrefv"
 
-* THRESHOLD
-* vrep - vref and the replica current at the held code and its neighbour,
-* half cell on as in the search, give by interpolation the replica current
-* at which the comparator's inputs are equal. The same two codes with PD
-* high give the array current that calibration leaves behind.
-let differencea = v(vrep) - v(vref)
-set differencea = "$&differencea"
-set replicaa = "$&ireplica"
-let neighbour = code + 1
-if differencea gt 0
-  let neighbour = code - 1
-end
-set neighbour = "$&neighbour"
+* POWER-DOWN SHIFT
 alter vpd dc=$vccvalue
 op
 let arraypda = i(vmeter)
-set arraypda = "$&arraypda"
 let pdshift = 100*(arraypda/$iarray - 1)
 echo "pd_shift_pct = $&pdshift"
 let readyv = v(ready)
 echo "ready_v = $&readyv"
 alter vpd dc=0
-let remaining = $neighbour
-let bit = 16
-foreach name b4 b3 b2 b1 b0
-  let value = 0
-  if remaining ge bit
-    let value = 1
-    let remaining = remaining - bit
-  end
-  alterparam $name = $&value
-  let bit = bit/2
-end
-reset
-op
-let differenceb = v(vrep) - v(vref)
-set differenceb = "$&differenceb"
-let replicab = 0
-foreach n 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
-  let replicab = replicab + @q.xmirror.xreplica{$n}.qnpn13g2[ic]
-end
-set replicab = "$&replicab"
-alter vpd dc=$vccvalue
-op
-let arraypdb = i(vmeter)
-alter vpd dc=0
-let fraction = $differencea/($differencea - $differenceb)
-let threshold = $replicaa + fraction*($replicab - $replicaa)
-let calibrated = $arraypda + fraction*(arraypdb - $arraypda)
-let thresholdma = 1000*threshold
-let thresholderror = 100*(threshold/6m - 1)
-let calibratederror = 100*(calibrated/6m - 1)
-echo "threshold_ma = $&thresholdma"
-echo "threshold_error_pct = $&thresholderror"
-echo "calibrated_error_pct = $&calibratederror"
-
-* BACK TO THE HELD CODE
-let remaining = $code
-let bit = 16
-foreach name b4 b3 b2 b1 b0
-  let value = 0
-  if remaining ge bit
-    let value = 1
-    let remaining = remaining - bit
-  end
-  alterparam $name = $&value
-  let bit = bit/2
-end
-reset
 op
 
 * FEED SOURCE RESISTANCE
@@ -299,29 +223,5 @@ setplot previous
 let rnnv = 1e9*onoise_spectrum[30]
 echo "rppd_noise_nv_rthz = $&rnnv"
 
-* SETTLING
-* Code 16 to 24 and back with the loops closed, the largest step of the
-* search; vrep must come within 0.1 mV of its final value.
-alterparam b0=0
-alterparam b1=0
-alterparam b2=0
-alterparam b3=0
-alterparam b4=1
-reset
-tran 0.5n 1100n
-let vr = v(vrep)
-meas tran finalup avg vr from=580n to=600n
-meas tran finaldown avg vr from=1080n to=1100n
-let late = (abs(vr - finalup) gt 0.1m)*(time gt 100n)*(time lt 600n)
-let settleup = 1e9*(vecmax(late*time) - 100n)
-let late = (abs(vr - finaldown) gt 0.1m)*(time gt 600n)
-let settledown = 1e9*(vecmax(late*time) - 600n)
-let settle = settleup
-if settledown gt settle
-  let settle = settledown
-end
-echo "settle_up_ns = $&settleup"
-echo "settle_down_ns = $&settledown"
-echo "settle_ns = $&settle"
 .endc
 .end

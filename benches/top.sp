@@ -9,8 +9,8 @@ iseran-pa top bench: power-up, self-calibration, then 27 GHz at 3 dBm
 .param t_vdd=0
 .param t_iref=0.2u
 .param t_reset=1u
-.param t_rf=5u
-.param t_drive=20n
+.param t_rf=6u
+.param t_drive=3n
 .param vrf_peak={sqrt(8*50*1e-3*pwr(10,pavail_dbm/10))}
 .csparam freq_hz={freq}
 .csparam pavail={pavail_dbm}
@@ -32,13 +32,13 @@ option method=gear reltol=1e-4
 save v(vcc) v(vdd) i(vvcc) i(vvdd) v(done) v(rst_n)
 + v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.pd) v(xdut.cmp_clk)
 + v(xdut.xcore.vrep) v(xdut.xcore.vref) v(xdut.xcore.xmirror.collector)
-+ i(l.xdut.xcore.xrf.xout.xsupply.l1) v(rfout)
++ i(l.xdut.xcore.xrf.xsupply.l1) v(rfout)
 * Coarse TSTEP: the truncation-error control sets the step during the drive
 tran 10n $&t_stop_s
 echo "freq_hz = $&freq_hz" > top_params.txt
 echo "pavail_dbm = $&pavail" >> top_params.txt
 echo "t_rf = $&t_rf_s" >> top_params.txt
 echo "t_drive = $&t_drive_s" >> top_params.txt
-wrdata top_wave.txt v(vcc) v(vdd) i(vvcc) i(vvdd) v(done) v(rst_n) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.pd) v(xdut.cmp_clk) v(xdut.xcore.vrep) v(xdut.xcore.vref) v(xdut.xcore.xmirror.collector) i(l.xdut.xcore.xrf.xout.xsupply.l1) v(rfout)
+wrdata top_wave.txt v(vcc) v(vdd) i(vvcc) i(vvdd) v(done) v(rst_n) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.pd) v(xdut.cmp_clk) v(xdut.xcore.vrep) v(xdut.xcore.vref) v(xdut.xcore.xmirror.collector) i(l.xdut.xcore.xrf.xsupply.l1) v(rfout)
 .endc
 .end

@@ -1,70 +1,92 @@
 .subckt bias_dac vcc vss iref vgref out d0 d1 d2 d3 d4 half
 
 * REFERENCE DIODE
-* The host draws 50 uA out of the pin. The diode is 620 um2 at W/L 155,
-* the area of 31 elements of 10u/2u, because the copy of IREF that sets
-* the comparator's reference is matched to it and not to the cells. Its W/L
-* of 5 against the cells' 4 makes up for the short cells' lower threshold,
-* so one cell unit of 10 elements stays near 16 uA. It is four
-* instances, so that the kit's length error of each averages down.
-* The diode's drain sits one cascode VSG above ground and the copy in the
-* mirror uses the same cascode, so both see the same VSD.
+* The diode, the cell line's copy and diode, and every cell are built from one
+* 10u/2u element, so the unit-to-IREF ratio holds over process and
+* temperature. The diode's drain sits one cascode VSG above ground and its
+* copy in the mirror uses the same cascode, so both see the same VSD.
 xpin iref vgref vss rppd w=1u l=1.65u ; 500 ohm pin isolation
-xdiode0 diodedrain vgref vcc vcc sg13_hv_pmos w=38.75u l=2u m=2 as=13.18p ad=13.18p ps=78.18u pd=78.18u ; 620 um2 in four instances
-xdiode1 diodedrain vgref vcc vcc sg13_hv_pmos w=38.75u l=2u m=2 as=13.18p ad=13.18p ps=78.18u pd=78.18u
-xdiode2 diodedrain vgref vcc vcc sg13_hv_pmos w=38.75u l=2u m=2 as=13.18p ad=13.18p ps=78.18u pd=78.18u
-xdiode3 diodedrain vgref vcc vcc sg13_hv_pmos w=38.75u l=2u m=2 as=13.18p ad=13.18p ps=78.18u pd=78.18u
+xdiode0 diodedrain vgref vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 28 elements, 560 um2 against the copy in the mirror
+xdiode1 diodedrain vgref vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xdiode2 diodedrain vgref vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xdiode3 diodedrain vgref vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xdiode4 diodedrain vgref vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xdiode5 diodedrain vgref vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xdiode6 diodedrain vgref vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xdiode7 diodedrain vgref vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xdiode8 diodedrain vgref vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xdiode9 diodedrain vgref vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xdiode10 diodedrain vgref vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xdiode11 diodedrain vgref vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xdiode12 diodedrain vgref vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xdiode13 diodedrain vgref vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xdiodecascode vgref vss diodedrain diodedrain sg13_hv_pmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u ; gate at ground, sets the VSD
 
+* CELL LINE
+* The cells hang on a gate line of their own, held by a diode at three times
+* IREF. A code step dumps a cell's gate charge on this line, and its diode
+* takes it back in a few tens of ns, while vgref and the reference branch stay
+* clear of the step.
+* The copy has the diode's cascode, so that while VCC is too low for the
+* diode's stack and the host pulls vgref down, it starves with the diode and
+* the cells cannot run ahead of IREF.
+xlinecopy copydrain vgref vcc vcc sg13_hv_pmos w=10u l=2u m=86 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 154 uA, two more than three diodes to make up the cells' lower VSD
+xlinecopycascode linefeed vss copydrain copydrain sg13_hv_pmos w=120u l=1u as=40.8p ad=40.8p ps=240.68u pd=240.68u ; three diode cascodes
+xlinesinkdiode linefeed linefeed vss vss sg13_hv_nmos w=10u l=2u m=24 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; wide, low VDSsat at the cell line
+xlinesink vgcell linefeed vss vss sg13_hv_nmos w=10u l=2u m=24 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 150 uA out of the cell line
+xline vgcell vgcell vcc vcc sg13_hv_pmos w=10u l=2u m=28 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 28 elements, 5.4 uA each, no cascode so it converges
+
 * FIXED CELL
-xfixed out vgref vcc vcc sg13_hv_pmos w=4u l=1u m=310 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 31 units
+* Sized from the array current's reach at every corner, so that 6 mA sits
+* near mid-code whatever beta, feed drops and heating do to the ratio.
+xfixed out vgcell vcc vcc sg13_hv_pmos w=10u l=2u m=92 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 23 units
 
 * BIT 0
 xinvp0 db0 d0 vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum inverter
 xinvn0 db0 d0 vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum inverter
-xpassn0 gate0 d0 vgref vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate only, no dc
-xpassp0 gate0 db0 vgref vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate only, no dc
+xpassn0 gate0 d0 vgcell vss sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; scaled with the cell, slews its gate in 30 ns
+xpassp0 gate0 db0 vgcell vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate only, no dc
 xoff0 gate0 d0 vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate to vcc when off
-xcell0 out gate0 vcc vcc sg13_hv_pmos w=4u l=1u m=10 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1 unit
+xcell0 out gate0 vcc vcc sg13_hv_pmos w=10u l=2u m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 1 unit
 
 * BIT 1
-xinvp1 db1 d1 vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum inverter
-xinvn1 db1 d1 vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum inverter
-xpassn1 gate1 d1 vgref vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; slews the gate in 30 ns
-xpassp1 gate1 db1 vgref vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate only, no dc
-xoff1 gate1 d1 vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate to vcc when off
-xcell1 out gate1 vcc vcc sg13_hv_pmos w=4u l=1u m=20 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 2 units
+xinvp1 db1 d1 vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinvn1 db1 d1 vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpassn1 gate1 d1 vgcell vss sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xpassp1 gate1 db1 vgcell vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xoff1 gate1 d1 vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcell1 out gate1 vcc vcc sg13_hv_pmos w=10u l=2u m=8 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 2 units
 
 * BIT 2
-xinvp2 db2 d2 vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum inverter
-xinvn2 db2 d2 vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum inverter
-xpassn2 gate2 d2 vgref vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; slews the gate in 30 ns
-xpassp2 gate2 db2 vgref vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate only, no dc
-xoff2 gate2 d2 vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate to vcc when off
-xcell2 out gate2 vcc vcc sg13_hv_pmos w=4u l=1u m=40 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 4 units
+xinvp2 db2 d2 vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinvn2 db2 d2 vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpassn2 gate2 d2 vgcell vss sg13_hv_nmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xpassp2 gate2 db2 vgcell vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xoff2 gate2 d2 vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcell2 out gate2 vcc vcc sg13_hv_pmos w=10u l=2u m=16 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 4 units
 
 * BIT 3
-xinvp3 db3 d3 vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum inverter
-xinvn3 db3 d3 vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum inverter
-xpassn3 gate3 d3 vgref vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; slews the gate in 30 ns
-xpassp3 gate3 db3 vgref vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate only, no dc
-xoff3 gate3 d3 vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate to vcc when off
-xcell3 out gate3 vcc vcc sg13_hv_pmos w=4u l=1u m=80 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 8 units
+xinvp3 db3 d3 vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinvn3 db3 d3 vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpassn3 gate3 d3 vgcell vss sg13_hv_nmos w=24u l=0.45u as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xpassp3 gate3 db3 vgcell vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xoff3 gate3 d3 vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcell3 out gate3 vcc vcc sg13_hv_pmos w=10u l=2u m=32 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 8 units
 
 * BIT 4
-xinvp4 db4 d4 vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum inverter
-xinvn4 db4 d4 vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum inverter
-xpassn4 gate4 d4 vgref vss sg13_hv_nmos w=16u l=0.45u as=5.44p ad=5.44p ps=32.68u pd=32.68u ; slews the gate in 30 ns
-xpassp4 gate4 db4 vgref vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate only, no dc
-xoff4 gate4 d4 vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate to vcc when off
-xcell4 out gate4 vcc vcc sg13_hv_pmos w=4u l=1u m=160 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 16 units
+xinvp4 db4 d4 vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinvn4 db4 d4 vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpassn4 gate4 d4 vgcell vss sg13_hv_nmos w=48u l=0.45u as=16.3p ad=16.3p ps=96.68u pd=96.68u
+xpassp4 gate4 db4 vgcell vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xoff4 gate4 d4 vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcell4 out gate4 vcc vcc sg13_hv_pmos w=10u l=2u m=64 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 16 units
 
 * HALF CELL
-xinvph halfb half vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum inverter
-xinvnh halfb half vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum inverter
-xpassnh gateh half vgref vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate only, no dc
-xpassph gateh halfb vgref vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate only, no dc
-xoffh gateh half vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate to vcc when off
-xcellh out gateh vcc vcc sg13_hv_pmos w=4u l=1u m=5 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; half unit
+xinvph halfb half vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinvnh halfb half vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpassnh gateh half vgcell vss sg13_hv_nmos w=1.5u l=0.45u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xpassph gateh halfb vgcell vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xoffh gateh half vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcellh out gateh vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; half unit
 
 .ends bias_dac

@@ -14,13 +14,13 @@ xreference7 idac idac vss vss npn13G2 nx=1
 * The replica's feed switch cannot be made small against its 1.6 kohm at
 * cold, so the array's feed carries an identical always-on copy of it and
 * both bases see the same drop.
-* The array's path is 20 ohm shorter than the replica's but passes the RF
-* path's 50 ohm damping resistor and choke, so it carries about 30 ohm more.
+* The array's path matches the replica's but also passes the RF path's
+* 30 ohm damping resistor and choke, so it carries about 30 ohm more.
 * That equals the reference group's 1/gm, so the array current sags by
 * as much as it rises when the replica's base current leaves the reference
 * node at power-down, and both terms scale with 1/beta.
 xfeeddummy narray vss idac idac sg13_hv_pmos w=1600u l=0.45u as=544p ad=544p ps=3200.68u pd=3200.68u ; twin of feed switch
-xfeedarray narray feed vss rppd w=4u l=1u ; 80 ohm, array source under 300 ohm
+xfeedarray narray feed vss rppd w=4u l=1.3u ; 100 ohm, twin of xfeedreplica
 xfeedswitch nreplica pd idac idac sg13_hv_pmos w=1600u l=0.45u as=544p ad=544p ps=3200.68u pd=3200.68u ; about 100 ohm at cold
 xfeedreplica nreplica rbase vss rppd w=4u l=1.3u ; 100 ohm
 xbaseoff rbase pd vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds replica off
@@ -285,10 +285,20 @@ xcascode vrep cgate cdrain cdrain sg13_hv_pmos w=400u l=0.5u as=136p ad=136p ps=
 xrrep vrep vss vss rppd w=6u l=34u ; 1.5 kohm, 0.3 V at 200 uA
 
 * REFERENCE BRANCH
-xrefcopy0 refdrain pgate vcc vcc sg13_hv_pmos w=38.75u l=2u m=2 as=13.18p ad=13.18p ps=78.18u pd=78.18u ; twin of the IREF diode, 50 uA
-xrefcopy1 refdrain pgate vcc vcc sg13_hv_pmos w=38.75u l=2u m=2 as=13.18p ad=13.18p ps=78.18u pd=78.18u
-xrefcopy2 refdrain pgate vcc vcc sg13_hv_pmos w=38.75u l=2u m=2 as=13.18p ad=13.18p ps=78.18u pd=78.18u
-xrefcopy3 refdrain pgate vcc vcc sg13_hv_pmos w=38.75u l=2u m=2 as=13.18p ad=13.18p ps=78.18u pd=78.18u
+xrefcopy0 refdrain pgate vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; twin of the IREF diode, 50 uA
+xrefcopy1 refdrain pgate vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xrefcopy2 refdrain pgate vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xrefcopy3 refdrain pgate vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xrefcopy4 refdrain pgate vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xrefcopy5 refdrain pgate vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xrefcopy6 refdrain pgate vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xrefcopy7 refdrain pgate vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xrefcopy8 refdrain pgate vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xrefcopy9 refdrain pgate vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xrefcopy10 refdrain pgate vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xrefcopy11 refdrain pgate vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xrefcopy12 refdrain pgate vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xrefcopy13 refdrain pgate vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xrefcascode vref vss refdrain refdrain sg13_hv_pmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u ; twin of the diode's cascode, same VSD
 xrref1 vref rref1 vss rppd w=6u l=34u ; four units of xrrep in series, 6 kohm
 xrref2 rref1 rref2 vss rppd w=6u l=34u
@@ -310,7 +320,7 @@ xsourceoff sourcebias pdb vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps
 xfoldoff foldbias pdb vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; folding sources off
 
 * BIASES
-xbiasfeed nbias pgate vcc vcc sg13_hv_pmos w=10u l=2u m=10 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; ten diode elements, 16 uA
+xbiasfeed nbias pgate vcc vcc sg13_hv_pmos w=10u l=2u m=8 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; eight diode elements, 14 uA
 xbiasdiode nbias nbias vss vss sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; sink reference
 xcascodebias vcasp vcasp vcc vcc sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; narrow, high vsg
 xcascodesink vcasp nbias vss vss sg13_hv_nmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; about 4 uA
@@ -321,20 +331,20 @@ xtargetsink vtarget nbias vss vss sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.
 * Each amplifier input is taken through about 270 ohm. The gates draw no
 * current, so the resistors add no offset, and they give the loop bench a
 * series element at which to insert its probe.
-* Three times the first cut's current, so that the loop settles a code step
-* within a decision's wait against the sense device's 12 pF of gate.
+* Six times the first cut's current, so that the loop settles a code step in
+* half a decision's wait against the sense device's 12 pF of gate.
 xsenseinput collector senseinput vss rppd w=1u l=0.9u ; 270 ohm, probe point
-xtail1 tail1 nbias vss vss sg13_hv_nmos w=10u l=2u m=3 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 48 uA
-xinput1a fold1a senseinput tail1 vss sg13_hv_nmos w=20u l=2u m=3 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; near weak inversion
-xinput1b fold1b vtarget tail1 vss sg13_hv_nmos w=20u l=2u m=3 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; near weak inversion
+xtail1 tail1 nbias vss vss sg13_hv_nmos w=10u l=2u m=6 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 96 uA
+xinput1a fold1a senseinput tail1 vss sg13_hv_nmos w=20u l=2u m=6 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; near weak inversion
+xinput1b fold1b vtarget tail1 vss sg13_hv_nmos w=20u l=2u m=6 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; near weak inversion
 xfoldsink foldbias nbias vss vss sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 16 uA
 xfoldbias foldbias foldbias vcc vcc sg13_hv_pmos w=100u l=2u as=34p ad=34p ps=200.68u pd=200.68u ; keeps these gates off vgref
-xsource1a fold1a foldbias vcc vcc sg13_hv_pmos w=100u l=2u m=3 as=34p ad=34p ps=200.68u pd=200.68u ; 48 uA
-xsource1b fold1b foldbias vcc vcc sg13_hv_pmos w=100u l=2u m=3 as=34p ad=34p ps=200.68u pd=200.68u ; 48 uA
-xfold1a mirror1 vcasp fold1a fold1a sg13_hv_pmos w=50u l=0.5u m=3 as=17p ad=17p ps=100.68u pd=100.68u ; low vsg, well at source
-xfold1b sgate vcasp fold1b fold1b sg13_hv_pmos w=50u l=0.5u m=3 as=17p ad=17p ps=100.68u pd=100.68u ; low vsg, well at source
-xmirror1a mirror1 mirror1 vss vss sg13_hv_nmos w=20u l=4u m=3 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; low vdsat for output swing
-xmirror1b sgate mirror1 vss vss sg13_hv_nmos w=20u l=4u m=3 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; low vdsat for output swing
+xsource1a fold1a foldbias vcc vcc sg13_hv_pmos w=100u l=2u m=6 as=34p ad=34p ps=200.68u pd=200.68u ; 96 uA
+xsource1b fold1b foldbias vcc vcc sg13_hv_pmos w=100u l=2u m=6 as=34p ad=34p ps=200.68u pd=200.68u ; 96 uA
+xfold1a mirror1 vcasp fold1a fold1a sg13_hv_pmos w=50u l=0.5u m=6 as=17p ad=17p ps=100.68u pd=100.68u ; low vsg, well at source
+xfold1b sgate vcasp fold1b fold1b sg13_hv_pmos w=50u l=0.5u m=6 as=17p ad=17p ps=100.68u pd=100.68u ; low vsg, well at source
+xmirror1a mirror1 mirror1 vss vss sg13_hv_nmos w=20u l=4u m=6 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; low vdsat for output swing
+xmirror1b sgate mirror1 vss vss sg13_hv_nmos w=20u l=4u m=6 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; low vdsat for output swing
 
 * CASCODE AMPLIFIER
 * Its offset moves the copy's VSD, 0.8% per mV. The input pair is large and
@@ -357,14 +367,20 @@ xfold2b cgate vcasp fold2b fold2b sg13_hv_pmos w=50u l=0.5u as=17p ad=17p ps=100
 xmatch mirror2 referenceinput mirrordrain vss sg13_hv_nmos w=60u l=4u as=20.4p ad=20.4p ps=120.68u pd=120.68u ; VGS near the cascode's VSG
 xmirror2a mirrordrain mirror2 vss vss sg13_hv_nmos w=30u l=6u as=10.2p ad=10.2p ps=60.68u pd=60.68u ; 8 uA, small gate keeps its pole near 10 MHz
 xmirror2b cgate mirror2 vss vss sg13_hv_nmos w=30u l=6u as=10.2p ad=10.2p ps=60.68u pd=60.68u ; 8 uA, small gate keeps its pole near 10 MHz
-xcompensation cgate vss cap_cmim w=55u l=55u ; 4.5 pF dominant pole
+xcompensation cgate vss cap_cmim w=50u l=50u ; 3.7 pF dominant pole
 
 * READY
 xreadycopy detect vgref vcc vcc sg13_hv_pmos w=4u l=1u m=6 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; about 8 uA, 0.8 V on the pull-down
 xreadypull detect vss vss rppd w=0.5u l=200u ; 104 kohm, trips near half
 xreadyinvp detectb detect vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum inverter
 xreadyinvn detectb detect vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum inverter
-xreadyp ready detectb vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; vdd level driver
-xreadyn ready detectb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; vdd level driver
+xrestorep restored detectb vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum inverter
+xrestoren restored detectb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum inverter
+* Two stages on vdd follow a node that is high only while vcc is up and IREF
+* flows, so READY reads low with vcc absent whatever vdd does.
+xreadybp readyb restored vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum inverter
+xreadybn readyb restored vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum inverter
+xreadyp ready readyb vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; vdd level driver
+xreadyn ready readyb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; vdd level driver
 
 .ends bias_mirror

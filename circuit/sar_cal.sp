@@ -1,27 +1,26 @@
 .subckt sar_cal vdd vss clk rst_n ready cmp code0 code1 code2 code3 code4 half pd cmp_clk done
 
 * INPUTS
-* Each input meets a real gate, and the bridge reads the restored level.
+* Each input meets a real gate, and the bridge reads that gate's output. The
+* logic's own inversion is digital, because a second analog inverter on the
+* clock adds many short steps to the transient at every edge.
 xclk_n1 clk_bar clk vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.25p ad=0.25p ps=2.16u pd=2.16u $ logic input load
 xclk_p1 clk_bar clk vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.38p ad=0.38p ps=2.92u pd=2.92u $ logic input load
-xclk_n2 clk_in clk_bar vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.25p ad=0.25p ps=2.16u pd=2.16u $ restores the edge
-xclk_p2 clk_in clk_bar vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.38p ad=0.38p ps=2.92u pd=2.92u $ restores the edge
 xrst_n1 rst_bar rst_n vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.25p ad=0.25p ps=2.16u pd=2.16u $ logic input load
 xrst_p1 rst_bar rst_n vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.38p ad=0.38p ps=2.92u pd=2.92u $ logic input load
-xrst_n2 rst_in rst_bar vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.25p ad=0.25p ps=2.16u pd=2.16u $ restores the edge
-xrst_p2 rst_in rst_bar vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.38p ad=0.38p ps=2.92u pd=2.92u $ restores the edge
 xready_n1 ready_bar ready vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.25p ad=0.25p ps=2.16u pd=2.16u $ logic input load
 xready_p1 ready_bar ready vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.38p ad=0.38p ps=2.92u pd=2.92u $ logic input load
-xready_n2 ready_in ready_bar vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.25p ad=0.25p ps=2.16u pd=2.16u $ restores the edge
-xready_p2 ready_in ready_bar vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.38p ad=0.38p ps=2.92u pd=2.92u $ restores the edge
 xcmp_n1 cmp_bar cmp vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.25p ad=0.25p ps=2.16u pd=2.16u $ logic input load
 xcmp_p1 cmp_bar cmp vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.38p ad=0.38p ps=2.92u pd=2.92u $ logic input load
-xcmp_n2 cmp_in cmp_bar vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.25p ad=0.25p ps=2.16u pd=2.16u $ restores the edge
-xcmp_p2 cmp_in cmp_bar vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.38p ad=0.38p ps=2.92u pd=2.92u $ restores the edge
 
 * Thresholds sit below the least vdd/2 (0.54 V); the gates ahead give full swing.
-aread [clk_in rst_in ready_in cmp_in] [clk_d rst_d ready_d cmp_d] reader
+aread [clk_bar rst_bar ready_bar cmp_bar] [clk_db rst_db ready_db cmp_db] reader
 .model reader adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p
+ainvert_clk clk_db clk_d inverter
+ainvert_rst rst_db rst_d inverter
+ainvert_ready ready_db ready_d inverter
+ainvert_cmp cmp_db cmp_d inverter
+.model inverter d_inverter rise_delay=10p fall_delay=10p
 
 * LOGIC
 * Icarus runs the compiled RTL. The image is built from rtl/sar_cal.sv into

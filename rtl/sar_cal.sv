@@ -14,7 +14,7 @@ module sar_cal (
 );
 
     localparam int READY_CLOCKS = 8;
-    localparam int SETTLE_CLOCKS = 8;
+    localparam int SETTLE_CLOCKS = 14;  // over twice the bias settling at the slow corner
 
     typedef enum logic [2:0] {
         WAIT_READY,
@@ -26,6 +26,7 @@ module sar_cal (
 
     state_t     state;
     logic [3:0] count;
+    logic [3:0] lost;   // clocks that READY has read low since the start
     logic [4:0] trial;  // one-hot bit under test
     logic [1:0] ready_sync;
 
@@ -40,13 +41,27 @@ module sar_cal (
         if (!rst_n) begin
             state   <= WAIT_READY;
             count   <= '0;
+            lost    <= '0;
             trial   <= 5'b10000;
             code    <= 5'd16;
             half    <= 1'b0;
             pd      <= 1'b0;
             cmp_clk <= 1'b0;
             done    <= 1'b0;
+        end else if (state != WAIT_READY && state != HOLD && lost == READY_CLOCKS - 1 && !ready_sync[1]) begin
+            // READY low for as many clocks as its start needs means that IREF
+            // or VCC went away, so the search starts over from the wait. A
+            // shorter dip, such as one at a code step, is ignored.
+            state   <= WAIT_READY;
+            count   <= '0;
+            lost    <= '0;
+            trial   <= 5'b10000;
+            code    <= 5'd16;
+            cmp_clk <= 1'b0;
         end else begin
+            if (state == WAIT_READY || ready_sync[1]) lost <= '0;
+            else if (state != HOLD)                   lost <= lost + 1'b1;
+
             case (state)
 
                 // READY FILTER

@@ -27,8 +27,11 @@ def search(target):
     return trials, code
 
 
-def synthetic(target, threshold_error=0.0, decisions=5, done_rises=True, t_stop=5e-6, glitch=False):
-    """A calibration run with exact bit levels, 1 ns edges, settled currents."""
+def synthetic(target, threshold_error=0.0, decisions=5, done_rises=True, t_stop=5e-6, glitch=False, taus=None):
+    """A calibration run with exact bit levels, 1 ns edges, settled currents.
+
+    taus: time constants of vrep's first-order tail after each of the four code
+    steps; without them vrep steps at once."""
     t = np.linspace(0, t_stop, 50001)
     trials, held = search(target)
     edges = [1.5e-6 + 0.5e-6 * k for k in range(decisions)]
@@ -41,6 +44,14 @@ def synthetic(target, threshold_error=0.0, decisions=5, done_rises=True, t_stop=
     current = BASE_A + PER_CODE_A * code
     balance = 6e-3 * (1 + threshold_error)
     difference = VOLTS_PER_AMP * (current - balance)
+    if taus is not None:
+        changes = [edge - 0.4e-6 for edge in edges[1:]]
+        settled = difference.copy()
+        for k in range(1, t.size):
+            step = sum(t[k] >= change for change in changes)
+            tau = taus[step - 1] if step else taus[0]
+            settled[k] = settled[k - 1] + (difference[k] - settled[k - 1]) * (1 - np.exp(-(t[k] - t[k - 1]) / tau))
+        difference = settled
     current[after] = (BASE_A + PER_CODE_A * (held + 0.5)) * (1 + PD_SHIFT)
     wave = {"time": t, "vdd": np.full(t.size, VDD), "vcc": np.full(t.size, 1.3),
             "vref": np.full(t.size, 0.3), "vrep": 0.3 + difference, "i_array": current,
@@ -114,6 +125,74 @@ class Calibration(unittest.TestCase):
         wave, _ = synthetic(12.2, t_stop=4.3e-6)
         with self.assertRaises(MeasureError):
             calibration.analyse(wave, t_stop=4.3e-6)
+
+
+def expected_settling(target, taus, wait=0.4e-6 - calibration.SAMPLE_BEFORE_S):
+    """Settling time and error left for each code step of synthetic()."""
+    trials, _ = search(target)
+    times, errors = [], []
+    for k in range(1, 5):
+        jump = VOLTS_PER_AMP * PER_CODE_A * abs(trials[k] - trials[k - 1])
+        error = jump * np.exp(-wait / taus[k - 1])
+        times.append(taus[k - 1] * np.log(jump / (calibration.SETTLE_BAND_V + error)))
+        errors.append(error)
+    return times, errors
+
+
+class Settling(unittest.TestCase):
+    def check(self, taus):
+        wave, _ = synthetic(20.3, taus=taus)
+        _, edges, _ = calibration.search_times(wave)
+        figures = calibration.settling(wave, edges)
+        times, errors = expected_settling(20.3, taus)
+        self.assertAlmostEqual(figures["settle_ns"], 1e9 * max(times), delta=0.3)
+        self.assertAlmostEqual(figures["settle_error_mv"], 1e3 * max(errors), delta=0.02 * 1e3 * max(errors))
+        self.assertAlmostEqual(figures["wait_ns"], 398, delta=0.3)
+        return times, errors
+
+    def test_first_step_slowest(self):
+        times, _ = self.check([60e-9, 20e-9, 20e-9, 20e-9])
+        self.assertEqual(int(np.argmax(times)), 0)
+
+    def test_last_step_slowest(self):
+        times, errors = self.check([20e-9, 20e-9, 20e-9, 110e-9])
+        self.assertEqual(int(np.argmax(times)), 3)
+        self.assertEqual(int(np.argmax(errors)), 3)
+
+    def test_drift_that_does_not_settle_fails(self):
+        wave, _ = synthetic(20.3)
+        wave["vrep"] = wave["vrep"] + 0.02 * wave["time"] / 1e-6
+        _, edges, _ = calibration.search_times(wave)
+        with self.assertRaises(MeasureError):
+            calibration.settling(wave, edges)
+
+
+class PowerUp(unittest.TestCase):
+    def test_ready_drops_are_counted_after_its_first_rise(self):
+        wave, _ = synthetic(12.2)
+        t = wave["time"]
+        ready = (t >= 1.2e-6) & ~((t >= 2.0e-6) & (t < 2.1e-6))
+        ready[(t > 0.2e-6) & (t < 0.3e-6)] = True  # before the release: not counted
+        wave["ready"] = np.where(ready, VDD, 0.0)
+        t_release, _, t_done = calibration.search_times(wave)
+        log = calibration.ready_log(wave, t_release, t_done)
+        self.assertEqual(log["ready_drops"], 1)
+        self.assertAlmostEqual(log["ready_low_ns"], 100, delta=0.2)
+
+    def test_ready_never_high_fails(self):
+        wave, _ = synthetic(12.2)
+        wave["ready"] = np.zeros(wave["time"].size)
+        with self.assertRaises(MeasureError):
+            calibration.ready_log(wave, 1e-6, 4e-6)
+
+    def test_peak_is_read_before_the_first_decision(self):
+        wave, _ = synthetic(12.2)
+        t = wave["time"]
+        wave["i_array"] = np.where((t > 0.5e-6) & (t < 0.6e-6), 9e-3, 5e-3) + np.where(t > 3e-6, 5e-3, 0)
+        self.assertEqual(calibration.peak_before(wave, "i_array", 1.5e-6), 9e-3)
+        self.assertEqual(calibration.peak_before(wave, "i_array", 4e-6), 10e-3)
+        with self.assertRaises(MeasureError):
+            calibration.peak_before(wave, "i_array", -1.0)
 
 
 class Parameters(unittest.TestCase):

@@ -6,7 +6,7 @@ module sar_cal_tb;
     localparam real PERIOD = 50.0;     // 20 MHz
     localparam int  SYNC_CLOCKS = 2;   // READY synchroniser
     localparam int  READY_CLOCKS = 8;
-    localparam int  SETTLE_CLOCKS = 8;
+    localparam int  SETTLE_CLOCKS = 14;
     localparam int  DECISION_CLOCKS = SETTLE_CLOCKS + 2;
     localparam int  START_EDGE = SYNC_CLOCKS + READY_CLOCKS;
     localparam int  FIRST_PULSE_EDGE = START_EDGE + SETTLE_CLOCKS;
@@ -73,7 +73,8 @@ module sar_cal_tb;
         last_code = code;
     endtask
 
-    always @(posedge ready) edges = 0;
+    bit  count_from_ready = 1'b1;
+    always @(posedge ready) if (count_from_ready) edges = 0;
 
     always @(posedge clk) edges++;
 
@@ -207,6 +208,41 @@ module sar_cal_tb;
         clear_monitor();
         ready = 1'b1;
         finish_search(21);
+
+        // READY LOST IN THE SEARCH
+        // 1.5 us without READY after the first decision: the logic must go
+        // back to its wait with code 16 and search again once READY returns.
+        target = 20.5;
+        reset_for(3);
+        tick();
+        clear_monitor();
+        ready = 1'b1;
+        repeat (FIRST_PULSE_EDGE + 2) tick();
+        ready = 1'b0;
+        repeat (SYNC_CLOCKS + READY_CLOCKS + 2) tick();
+        repeat (18) begin
+            tick();
+            check_reset_values("with ready lost");
+        end
+        clear_monitor();
+        ready = 1'b1;
+        finish_search(20);
+
+        // SHORT READY DIP IN THE SEARCH
+        // One clock short of the start's count: the search must carry on
+        // with its timing and result unchanged.
+        target = 13.5;
+        reset_for(3);
+        tick();
+        clear_monitor();
+        ready = 1'b1;
+        repeat (FIRST_PULSE_EDGE + 3) tick();
+        count_from_ready = 1'b0;
+        ready = 1'b0;
+        repeat (READY_CLOCKS - 1) tick();
+        ready = 1'b1;
+        #2 count_from_ready = 1'b1;
+        finish_search(13);
 
         // RESET DURING THE SEARCH
         // READY stays high through the reset, so the count starts again at the release.

@@ -9,7 +9,7 @@ from calibration import CAL_VECTORS, analyse, quiescent_supply_ma  # noqa: E402
 from measure import MeasureError, fundamental_power, mean_over, pae_pct, read_columns, watts, dbm  # noqa: E402
 
 LOAD_OHM = 50.0
-WINDOW_S = 2e-9  # PAE is read over the last 2 ns, after the array has warmed
+WINDOW_S = 1e-9  # last ns of a 3 ns drive
 
 
 def read_parameters(path):

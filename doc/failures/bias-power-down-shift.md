@@ -4,4 +4,6 @@ Seen in the sense bench of the first cut: with the code held, raising PD lifted 
 
 Both terms are base current times a resistance, so both scale with 1/beta. Removing the replica's base current raises the reference node by that current times the reference group's 1/gm, about 30 ohm, while the array's extra feed resistance lowers the array's base by the same current times that resistance. We shortened the array's feed resistor from 100 to 80 ohm so that the array path carries about 30 ohm more than the replica's, and the two terms cancel at every corner, not only at the mid value of beta.
 
-The array current left by calibration (calibrated_error_pct) is now -0.19% (cold), +0.09% (typical), +0.45% (slow) and -0.05% (fast), while pd_shift_pct stays 0.3 to 2.1%. The balance holds only while the RF path keeps its 50 ohm damping resistor.
+The array current left by calibration (calibrated_error_pct) was then -0.19% (cold), +0.09% (typical), +0.45% (slow) and -0.05% (fast), while pd_shift_pct stays 0.3 to 2.1%. The balance rests on the RF path's damping resistor.
+
+When the RF path's damping resistor went from 50 to 30 ohm, the sense bench (23 Dec 2026) read calibrated_error_pct of 1.94% at slow and 1.08% at cold. We lengthened the array's feed resistor to 100 ohm, the same as the replica's, so the array path again carries about 30 ohm more, and the next run read 0.59% (typical), 0.87% (slow), 0.54% (fast) and 0.38% (cold).

@@ -6,6 +6,52 @@ Cause: the array's collector node carries about 190 fF and a substrate loss that
 
 Second attempt: the collector-base neutralisation coil removes that feedback at f0 only. It is far off tune at the harmonics, where the feedback stays capacitive. With the networks fitted for gain, stability and efficiency at all corners, the zload bench at typical gives ratios of 0.65 (2f0, 24 GHz) and 0.38 (3f0, 30 GHz), and at most 1.2 at any corner. The bench finds no maximum above 35 GHz, and the network model shows |Z| falling to a minimum near 64 GHz.
 
-Third attempt, in the network model built from the array's Y-parameters at the four corners (not run as a bench): a series LC from the base bus to ground as a harmonic short, refitted with a heavy weight on the two ratios. The fit moved the short out to about 96 GHz and reached ratios of 1.3 and 1.0 at typical, for 1.2 dB less gain and a fundamental load of 7 to 14 ohm. With a still heavier weight the ratios reach 2.6 and 2.3 at typical only because Re Z(f0) falls to 5 to 8 ohm, while |Z(2f0)| stays near 13 ohm, and S21 at slow falls to 6.2 dB. That meets the ratio but not the intent.
+Third attempt, in a network model built from the array's Y-parameters at the four corners (not run as a bench). The model's script was never kept, so the figures of this paragraph are not reproduced: a series LC from the base bus to ground as a harmonic short, refitted with a heavy weight on the two ratios. The fit moved the short out to about 96 GHz and reached ratios of 1.3 and 1.0 at typical, for 1.2 dB less gain and a fundamental load of 7 to 14 ohm. With a still heavier weight the ratios reach 2.6 and 2.3 at typical only because Re Z(f0) falls to 5 to 8 ohm, while |Z(2f0)| stays near 13 ohm, and S21 at slow falls to 6.2 dB. That meets the ratio but not the intent.
 
-State: not met after three attempts. The kept network favours gain, stability and PAE, all of which now hold at every corner with margin. The smaller array of 48 devices is the fallback that would lower the node capacitance, and it is an architecture decision.
+The smaller array of 48 devices was set aside, since the calibration budget closes only from about 59 devices. The attempts below put the harmonic short on the base bus itself and refit the output network with the array in place. Their values come from fits to the array's collector and base impedances taken from the zload deck, outside the benches; every figure below is a bench run with those values in the netlists.
+
+## Base-bus short and refit
+
+Fourth attempt: a series 3 pH strap and 2.2 pF cap_cmim from the base bus to ground (series resonance near 62 GHz, under about 1 ohm from 48 to 90 GHz), a 14 pH coil with a 10 pF DC block across it to resonate the short near 27 GHz, the Pi refitted around the bus (2.9 pF, 246 fF, 122 pH, 245 fF, base resistor 3.1 ohm), and the parallel and series loads refitted with the array's collector admittance at typical (L1 25 pH, L2 43 pH, C1 325 fF, LH 91 pH, DC block 3 pF, shunt 218 fF). The zload bench (2026-12-23) gives the two maxima and the minimum at 47.25, 84.75 and 65.75 GHz at typical and at 45, 80.75 and 62.75 GHz at slow.
+
+| Figure | Typical | Slow | Target |
+|---|---|---|---|
+| ratio_2f0_24g | 2.11 | 1.56 | at least 2.5 |
+| ratio_3f0_30g | 2.75 | 2.15 | at least 2.5 |
+| ratio_3f0_24g | 0.55 | 0.88 | at most 0.5 |
+| ratio_2f0_30g | 0.61 | 0.40 | at most 0.5 |
+| Re Z(27 GHz), ohm | 12.3 | 10.5 | |
+| S21 at 27 GHz, dB | 2.72 | 0.18 | at least 6 |
+
+The terminations come close, but the sparams bench loses 7 dB of gain. With the same output network and the previous input network without the short, S21 at typical is 9.12 dB, so the output refit costs 0.6 dB and the short with its return coil costs the rest. At 27 GHz the bus with the short reads about 0.2 - j2.0 ohm, so most of the drive is spent in the 3.1 ohm base resistor in front of it.
+
+Fifth attempt: a smaller short (5 pH and 1.3 pF), a 24 pH return coil and a 1.6 ohm base resistor, with the same output network. The zload bench gives ratios of 2.14 (2f0, 24 GHz) and 2.23 (3f0, 30 GHz) at typical, and the sparams bench S21 of 5.52 dB at typical and 2.30 dB at slow, with S11 at -8.5 dB since the Pi was not refitted.
+
+Sixth attempt: the input network refitted for the power that reaches the array rather than the bus, with a penalty on the bus impedance from 48 to 90 GHz. The short became 10.5 pH and 479 fF (series resonance near 71 GHz), the return coil 57 pH, the base resistor 2.2 ohm and the Pi 912 fF, 133 fF, 183 pH and 12 fF, with the fourth attempt's output network. The fit holds the bus under 1 ohm only from about 63 to 80 GHz and near 2.8 ohm at 48 GHz. The zload and sparams benches (2026-12-23) give:
+
+| Figure | Typical | Slow | Target |
+|---|---|---|---|
+| ratio_2f0_24g | 1.81 | 1.57 | at least 2.5 |
+| ratio_3f0_30g | 2.03 | 1.63 | at least 2.5 |
+| ratio_3f0_24g | 0.59 | 0.95 | at most 0.5 |
+| ratio_2f0_30g | 0.67 | 0.43 | at most 0.5 |
+| Maxima and minimum, GHz | 48.5, 83.25, 65.75 | 46, 79.5, 62.75 | near 50, 88, 66 |
+| S21 at 27 GHz, dB | 8.59 | 5.53 | at least 6 |
+| S11 from 24 to 30 GHz, dB | -11.7 | -10.2 | at most -10 |
+
+K and mu stay above 1 at both corners, with the VCC lead and with every coil at Q 25. S21 at slow misses its row by 0.5 dB.
+
+## State
+
+Not met. The kept circuit carries neither the short nor the refitted output network, because both cost the S21 row at the slow corner. Its zload bench (2026-12-23) finds no pair of maxima above 35 GHz at any corner, and gives these ratios:
+
+| Figure | Typical | Slow | Fast | Cold |
+|---|---|---|---|---|
+| ratio_2f0_24g | 0.68 | 0.41 | 1.13 | 0.42 |
+| ratio_3f0_30g | 0.38 | 0.54 | 0.27 | 0.52 |
+| ratio_3f0_24g | 0.19 | 0.20 | 0.18 | 0.20 |
+| ratio_2f0_30g | 0.14 | 0.11 | 0.18 | 0.12 |
+
+The pae bench (same date) gives V2/V1 of 0.167 and V3/V1 of 0.015 at 24 GHz, and V2/V1 of 0.017 and V3/V1 of 0.033 at 30 GHz, at typical. The best terminations reached are those of the fourth attempt, 2.11 and 2.75 at typical, at 7 dB of gain.
+
+The open question is how to hold the bus low at the harmonics while it stays a few ohms resistive at the fundamental. With Q 15 coils the coil that resonates the short's capacitance at f0 dissipates a share of the drive that grows with that capacitance, and at the slow corner the stage has about 1.6 dB of S21 to give.

@@ -8,7 +8,7 @@ Second attempt: the collector-base neutralisation coil removes that feedback at 
 
 Third attempt, in a network model built from the array's Y-parameters at the four corners (not run as a bench). The model's script was never kept, so the figures of this paragraph are not reproduced: a series LC from the base bus to ground as a harmonic short, refitted with a heavy weight on the two ratios. The fit moved the short out to about 96 GHz and reached ratios of 1.3 and 1.0 at typical, for 1.2 dB less gain and a fundamental load of 7 to 14 ohm. With a still heavier weight the ratios reach 2.6 and 2.3 at typical only because Re Z(f0) falls to 5 to 8 ohm, while |Z(2f0)| stays near 13 ohm, and S21 at slow falls to 6.2 dB. That meets the ratio but not the intent.
 
-The smaller array of 48 devices was set aside, since the calibration budget closes only from about 59 devices. The attempts below put the harmonic short on the base bus itself and refit the output network with the array in place. Their values come from fits to the array's collector and base impedances taken from the zload deck, outside the benches; every figure below is a bench run with those values in the netlists.
+The smaller array of 48 devices was set aside, since the calibration budget closes only from about 59 devices. The attempts below put the harmonic short on the base bus itself and refit the output network with the array in place. Their values come from fits to the array's collector and base impedances taken from the zload deck, outside the benches; every figure below is a bench run with those values in the netlists. The fitting scripts and the netlists of these attempts are not in the repository, so their figures are not reproduced from it; the element values are given so that each can be rebuilt.
 
 ## Base-bus short and refit
 

@@ -46,20 +46,26 @@ layout:
 	  python3 tools/merge_parallel.py build/extracted/$$block.spice build/extracted/$$block.merged.spice; \
 	done
 
+# The integrator runs draw the core once, and again when a source changes
+DRAWN := build/extracted/bias_mirror.merged.spice
+
+$(DRAWN): $(wildcard layout/*) circuit/pa_array.sp circuit/bias_dac.sp circuit/bias_mirror.sp tools/merge_parallel.py
+	$(MAKE) layout
+
 layout-plots: layout
 	$(PYTHON_EXE) tools/plot_layout.py
 
 # INTEGRATOR RUNS
 # Each target has its own defaults: the RF runs at typical and VCC 1.3 V,
 # the calibration record at the cold corner and VCC 1.2 V.
-sparams: all
+sparams: all $(DRAWN)
 	$(SIGNOFF) sim $(CONFIG) sparams --corner $(or $(CORNER),typical) --out build/sparams.$(or $(CORNER),typical)
 	@ls build/sparams.$(or $(CORNER),typical)/spec/sparams/*/*.s2p
 
-pae: all
+pae: all $(DRAWN)
 	$(SIGNOFF) sim $(CONFIG) psweep --corner $(or $(CORNER),typical) --at freq=$(FREQ) --at vcc=$(or $(VCC),1.3) --out build/pae.$(or $(CORNER),typical)
 
-cal-mc: all
+cal-mc: all $(DRAWN)
 	$(SIGNOFF) sim $(CONFIG) cal --corner $(or $(CORNER),cold) --samples $(SAMPLES) --at vcc=$(or $(VCC),1.2) --at temp=$(or $(TEMP),-20) --out build/cal-mc.$(or $(CORNER),cold)
 
 # TESTS

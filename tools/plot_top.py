@@ -1,6 +1,8 @@
 """Draws the top bench's waveforms from one run folder into a PNG.
 
-Usage: python3 tools/plot_top.py RUN_FOLDER OUTPUT.png
+Usage: python3 tools/plot_top.py RUN_FOLDER OUTPUT.png RUN_NAME
+
+RUN_NAME names the run in the plot, for example "full run of commit abc1234".
 """
 
 import os
@@ -17,7 +19,7 @@ from measure import read_columns  # noqa: E402
 from top import read_parameters  # noqa: E402
 
 
-def main(folder, output):
+def main(folder, output, run_name):
     time, wave = read_columns(os.path.join(folder, "top_wave.txt"), CAL_VECTORS + ["rfout"])
     parameters = read_parameters(os.path.join(folder, "top_params.txt"))
     microseconds = time * 1e6
@@ -55,11 +57,12 @@ def main(folder, output):
     axes[3].set_ylabel("RFOUT (V)")
     axes[3].set_xlabel("time before the end of the drive (ns)")
 
+    figure.suptitle(f"top bench, {run_name}; drawn by tools/plot_top.py", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=80)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
+    if len(sys.argv) != 4:
         sys.exit(__doc__)
-    main(sys.argv[1], sys.argv[2])
+    main(*sys.argv[1:4])

@@ -1,0 +1,243 @@
+Design review
+=============
+
+The plan was reviewed three times: before the first circuit, on the first circuit as it ran at every corner, and on the revised plan. A fourth, smaller review of the calibration was held while the first circuit was built. This table keeps each finding with its failing case, the fix we adopted and the run that covers it, with its result.
+
+Each result names its run. ``sim BENCH CORNER`` is ``signoff sim signoff/iseran_pa.toml BENCH --corner CORNER``, and "full run" is the ``signoff run`` of every configuration whose commit the README's results table names. The full run simulates the drawn pa_array, bias_dac and bias_mirror from their extraction and every other block from its schematic.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 22 18 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R1
+     - The replica ran at a lower VCE than the array, so the array ended 3 to 4.5% above what the replica reported (cold corner)
+     - serious
+     - A sense amplifier holds the replica's collector within 0.1 V of VCC through a wide HV PMOS, and a cascode amplifier holds its 1:30 copy at the same VSD
+     - cal without mismatch at every corner (replica VCE, systematic error), sense at every corner
+     - replica VCE 1.21 V at VCC 1.3 V (typical) and 1.10 V at VCC 1.2 V (slow and cold), about 0.1 V below VCC as the array; systematic error 0.39 to 0.91%; sense and cascode loop margins 61.4 to 72.4 deg and 50.5 to 58.4 deg (full run)
+   * - R2
+     - The collector node holds about 190 fF of array, so there was no open at 2f0 for 24 GHz
+     - serious
+     - Node budget 250 fF, network derived with the array's full admittance at each corner
+     - zload at every corner, pae at 24 and 30 GHz, collector capacitance of the drawn array
+     - the output network misses the harmonic target at every corner after six recorded attempts (see R10); the drawn array's collector reads 211.7 to 256.1 fF against the 250 fF budget, over it at slow and cold (pa_array configuration, full run); both stand in signoff/pending
+   * - R3
+     - The calibration budget did not close (8.6% against 8%)
+     - serious
+     - Replica a full copy of the array, comparator designed to 1 mV sigma, quantisation counted at the landing codes, systematic terms added linearly
+     - comparator with 30 samples at every corner, cal with 30 samples at cold, cal-mc with 30 samples at slow
+     - worst calibrated error 7.65% (sample 3) over 30 samples at cold; comparator offset 1.08 mV sigma at typical (full run) and 1.04, 1.17 and 0.84 mV at slow, fast and cold (sim comparator at those corners with 30 samples, after the full run); worst calibrated error 7.44% over 30 samples at slow (make cal-mc CORNER=slow TEMP=85 on commit e22bc65)
+   * - R4
+     - The DAC half-span sat on the 30% row
+     - serious
+     - Binary cells of 1 to 16 units switched at the gate, fixed cell sized for margin (revised by R13 and R23)
+     - dac at every corner, planted fixed-cell fault
+     - superseded by R13 and R23; the planted fault, a fixed cell gated from the IREF line, fails dac_span at every corner, -1.65% at slow (full run)
+   * - R5
+     - The model's fit was underdetermined by one drive level
+     - serious
+     - Four to six drive levels at 24, 27 and 30 GHz, with the 27 GHz, 3 dBm point held out
+     - model bench
+     - open: the model is not built yet
+   * - R6
+     - Calibration could run before the bias exists
+     - serious
+     - READY seen for 8 clocks before the search, a settling wait before each decision, level shifters low while VDD is absent
+     - startup with VCC first, VDD first and IREF late, at typical and cold
+     - every start-up sequence holds its code, worst error 0.86% at cold (startup at typical and cold, full run)
+   * - R7
+     - Collector peak at the fast corner, 24 GHz, near BVCBO
+     - moderate
+     - Peak budget (3.5 V after R24), base DC source under 300 ohms
+     - pae at every corner at 24, 27 and 30 GHz with the base's DC current
+     - worst collector peak 3.14 V at fast, 24 GHz, against the 3.5 V budget; base DC current under drive at most 283 uA (cold, 24 GHz) (full run)
+   * - R8
+     - Headroom at the cold corner for the comparator inputs and the DAC cells
+     - moderate
+     - Comparator VSG plus tail at most 0.7 V, DAC cells switched at the gate
+     - comparator and dac at cold
+     - least DAC cell VSD at code 31 0.35 V at cold (dac, full run); the comparator pair runs at 0.48 V of VSG at typical and its offset is judged with 0.3 V inputs at every corner (full run)
+   * - R9
+     - Top-bench run time with a fine TSTEP
+     - moderate
+     - Coarse TSTEP with the truncation-error control resolving the RF, PAE checked against the pae bench
+     - top at typical against pae at the same code
+     - superseded by R19 and R25
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 22 18 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R10
+     - The collector never sees the class F-inverse to class F terminations (one maximum at 27 GHz, V2/V1 0.139 at 24 GHz)
+     - serious
+     - Harmonic short on the base bus, parallel and series loads refitted with the array in place
+     - zload extrema and ratios at every corner, pae V2/V1 and V3/V1 at 24 and 30 GHz
+     - not met after six recorded attempts; the kept network gives |Z(2f0)|/Re Z(f0) of 0.38 to 0.98 at 24 GHz and |Z(3f0)|/Re Z(f0) of 0.29 to 0.59 at 30 GHz, with the shorts at 0.11 to 0.19; V2/V1 at 24 GHz 0.156 and V3/V1 at 30 GHz 0.023 at typical (full run); listed in signoff/pending
+   * - R11
+     - Stability rested on the coil model's loss below the band (Q 1.1 at 1 GHz)
+     - serious
+     - Coil model with Q near 15 from a few GHz to 90 GHz from a series resistor and a skin-effect branch, damping in real resistors
+     - sparams at every corner, and with every coil's Q at 10 and at 25
+     - K at least 1.746 and mu at least 1.0005 at every corner; with every coil at Q 10 and at Q 25 K and mu stay above 1 (full run)
+   * - R12
+     - No bench gave VCC a source impedance, and 1 nH made mu fall to 0.87
+     - serious
+     - Decoupling and damping at the block's VCC pin, port table states up to 1 nH
+     - sparams with a 1 nH, 0.1 ohm VCC lead at every corner (k_min_lead, mu_min_lead)
+     - with the 1 nH, 0.1 ohm lead K at least 1.746 and mu at least 1.0035 at every corner (full run)
+   * - R13
+     - The DAC row measured the DAC's own unit ratio, not the array current's reach about 6 mA
+     - serious
+     - One mirror element for the IREF diode and the cells, reach of the array current as the row's figure
+     - dac at every corner, cal with 30 samples at cold, cal-mc at slow
+     - reach of the array current about 6 mA at least 32.7% (slow) at every corner; worst calibrated error over 30 samples 7.65% (sample 3) at cold (full run) and 7.44% at slow (make cal-mc on commit e22bc65)
+   * - R14
+     - READY read high while VCC was absent, and a wrong code was held
+     - serious
+     - READY stage that reads low without VCC
+     - startup sequence 5 (VDD first, RST_N with VDD) at typical and cold
+     - sequence 5 holds its code at typical and cold, worst error 0.86% (cold) (full run)
+   * - R15
+     - READY lost during the search was ignored
+     - moderate
+     - READY low for 8 clocks before DONE returns the logic to its wait with code 16
+     - logic bench case with READY dropping mid-search
+     - the logic bench drops READY for 1.5 us mid-search and sees the search restart and end on the right code; a 7-clock dip does not restart it (full run, 0 failures)
+   * - R16
+     - The cascode loop had no row
+     - moderate
+     - Locked row, phase margin at least 45 deg at every corner
+     - sense at every corner
+     - cascode loop margin at least 50.5 deg (fast) at every corner (full run)
+   * - R17
+     - Settling was judged on vrep alone with a light comparator load
+     - moderate
+     - vrep - vref judged at each decision instant with the comparator in place, wait at least twice the slow settling
+     - cal at slow
+     - settling 312 ns at slow against the 700 ns wait, error left at each decision under 0.01 mV (full run)
+   * - R18
+     - Measurement code without a use or a test
+     - moderate
+     - Unused functions removed, worst-of figures tested with unequal values in both orders
+     - unit tests
+     - unused functions removed; the worst-of picks in the post scripts have known-answer cases in both orders (unit tests)
+   * - R19
+     - A whole signoff run took over an hour on 8 cores
+     - moderate
+     - RF transients carry a 3 ns drive, calibration transients coarsened, every run timed
+     - full run time
+     - the full run took 12 minutes of wall time and 62 CPU minutes on 8 cores (clean-clone .ci/run of commit e22bc65, the whole of make test)
+   * - R20
+     - The least mu was read at the sweep's edge
+     - moderate
+     - The locked row keeps the whole sweep, the bench also prints the in-band least mu and the source-side mu
+     - sparams at every corner
+     - mu in band at least 1.022, source-side mu at least 1.010 at every corner (full run)
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 22 18 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R21
+     - A smaller array cannot meet the calibration row
+     - serious
+     - The array stays at 64 instances
+     - cal with 30 samples at cold
+     - the array stays at 64; calibrated error over 30 samples at cold 7.65% (sample 3) (full run)
+   * - R22
+     - A harmonic short behind the base resistor, sized at 6 mA, does not free the collector
+     - serious
+     - The short sits on the base bus and is sized for the gm under drive
+     - pae V2/V1 and V3/V1, S21 at slow
+     - not met: every short on the base bus that freed the collector cost S21 its row at slow (sixth attempt: 5.53 dB at slow against 6 dB); listed in signoff/pending
+   * - R23
+     - One mirror element leaves the DAC's reach at 28% with a 31-unit fixed cell
+     - serious
+     - Fixed cell of about 25 units set from the reach at every corner
+     - dac at every corner
+     - fixed cell of 23 units of 4 elements; reach at least 32.7% (slow) (full run)
+   * - R24
+     - A real class F-inverse passes 3.8 V at fast, 24 GHz
+     - serious
+     - Collector peak budget 3.5 V, V2/V1 at most 0.25 at fast
+     - pae at fast, 24 GHz
+     - worst peak 3.14 V at fast, 24 GHz, with V2/V1 0.234 there (full run)
+   * - R25
+     - CPU time of the top, model and calibration runs
+     - moderate
+     - Every run timed and kept well under its limit, a drive of a few ns
+     - full run time
+     - each RF run carries a 3 ns drive. Over its last ns PAE reads 30.93% at 30 GHz and 20.31% at 24 GHz against 30.85% and 20.11% after a 20 ns drive (full run against sim pae typical with t_drive=20n), 0.08 and 0.20 points apart, above the 0.05 points the plan assumed, because the array still heats at 3 ns; the error is small against the PAE rows' margins. The full run's CPU time is under R19
+   * - R26
+     - READY near the ramp, and an unfiltered restart
+     - moderate
+     - Restart filtered like the start, port rule kept
+     - cal at fast logging READY, logic bench
+     - READY shows no drop during the search at fast (full run); the restart needs 8 clocks of READY low (logic bench)
+   * - R27
+     - Array current overshoot on a slow VCC ramp (12.2 mA at typical)
+     - moderate
+     - Cause found and bounded
+     - startup with a 20 us VCC ramp printing the array's peak current
+     - cause found (the IREF diode and its cascode need about 1 V of VCC, below which the cells turned fully on); the array's peak before the first decision is 6.05 mA with a 4 us ramp at cold (full run)
+Review of the calibration
+-------------------------
+
+A smaller review of the calibration was held while the first circuit was built. Its cases carry numbers of their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 22 18 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - C1
+     - With the half-unit cell on during the search the held code is 0.5 to 1.5 LSB low
+     - serious
+     - The cell stays off during the search and is switched on with the held code
+     - logic bench, held code for targets between codes
+     - the logic bench checks every target between codes, 0 failures (full run)
+   * - C2
+     - READY can start the search while VCC still ramps, and a wrong code is then held
+     - serious
+     - RST_N stays low until VCC and VDD are in range and IREF has settled (port table)
+     - startup sequence 4 at cold, RST_N released during a 4 us VCC ramp
+     - code 16 held, 0.86% (startup cold, sequence 4) (full run), kept as a printed stretch row outside the port rule
+   * - C3
+     - The triode sense PMOS and its copy need their VSD matched to about 0.5 mV, which the budget did not carry
+     - serious
+     - The cascode amplifier holds the copy at the sense device's VSD
+     - sense at every corner
+     - copy VSD error under 0.1 mV at every corner (full run); the mirrors' spread (0.63% sigma in the first circuit against the 0.4% budget) stays open in signoff/pending

@@ -1,9 +1,9 @@
 # iseran-pa
 
-iseran-pa is a 24 to 30 GHz power amplifier for the transmit antenna of a K-band radar chip on IHP SG13G2. A common-emitter array of 64 npn13G2 transistors runs in class AB at 6 mA quiescent current. Its output network presents a near-open second harmonic and a near-short third at 24 GHz (class F-inverse) and the reverse at 30 GHz (class F) while it matches the fundamental to 50 ohms. At start-up a successive-approximation loop trims the array's bias against the host's reference current, holds the code and powers its measuring parts down.
+iseran-pa is a 24 to 30 GHz power amplifier for the transmit antenna of a K-band radar chip on IHP SG13G2. A common-emitter array of 64 npn13G2 transistors runs in class AB at 6 mA quiescent current and drives a 50 ohm antenna through an output network that matches the fundamental. The network is meant to present a near-open second harmonic and a near-short third at 24 GHz (class F-inverse) and the reverse at 30 GHz (class F). That transition is still a design target: the shorts are met, the opens are not (see Results). At start-up a successive-approximation loop trims the array's bias against the host's reference current, holds the code and powers its measuring parts down.
 
 ```
- VCC 1.2-1.4 V                                                       VCC
+ VCC 1.2-1.4 V (lead up to 1 nH)                                     VCC
    |                                                                  |
  RFIN --[pa_input]--+--[pa_array: 64 x npn13G2]--+--[pa_output: ZPL, ZSL]-- RFOUT
         Pi match,   |   common emitter           |  collector node
@@ -11,7 +11,7 @@ iseran-pa is a 24 to 30 GHz power amplifier for the transmit antenna of a K-band
                     +-- choke coil -- feed
                                         |
  IREF -->[bias_dac]--> reference group --+-- replica of 64, sense amplifier
-          31 + 1..16 units + half unit       R_rep / R_ref --> vrep, vref
+          23 + 1..16 units + half unit       R_rep / R_ref --> vrep, vref
               ^                                                   |
          [level_shifter x7]                          [comparator: StrongARM + SR latch]
               ^                                                   |
@@ -20,18 +20,20 @@ iseran-pa is a 24 to 30 GHz power amplifier for the transmit antenna of a K-band
 
 ## Blocks
 
-| Block | File | Content |
-|---|---|---|
-| pa_input | circuit/pa_input.sp | DC block, Pi match, series rppd base resistor |
-| pa_array | circuit/pa_array.sp | 64 separate npn13G2, nx = 1 |
-| pa_output | circuit/pa_output.sp | parallel load to the VCC rail, series harmonic tank and 50 ohm match, damped rail decoupling |
-| coil | circuit/coil.sp | lumped coil, Q = 15 at 27 GHz |
-| bias_mirror | circuit/bias_mirror.sp | reference group of 8, replica of 64, sense and cascode amplifiers, R_rep and R_ref, READY, power-down |
-| bias_dac | circuit/bias_dac.sp | IREF diode and gate-switched HV PMOS current DAC |
-| level_shifter | circuit/level_shifter.sp | VDD to VCC, low while VDD is absent |
-| comparator | circuit/comparator.sp | PMOS-input StrongARM with SR latch |
-| sar_cal | rtl/sar_cal.sv, circuit/sar_cal.sp | calibration logic, and its d_cosim wrapper for ngspice |
-| top | circuit/iseran_pa.sp | pa_rf (RF path with the estimated interconnect), iseran_pa_analog, iseran_pa |
+| Block | File | Content | Drawn |
+|---|---|---|---|
+| pa_input | circuit/pa_input.sp | DC block, Pi match, series rppd base resistor | no, coils |
+| pa_array | circuit/pa_array.sp, layout/pa_array.tcl | 64 separate npn13G2, nx = 1 | yes |
+| pa_output | circuit/pa_output.sp | parallel load to the rail, series tank, DC block and 50 ohm match | no, coils |
+| coil | circuit/coil.sp | lumped coil, Q within 10% of 15 from 4 to 90 GHz (winding resistance and a five-section skin-effect ladder) | model only |
+| bias_mirror | circuit/bias_mirror.sp, layout/bias_mirror.tcl | reference group of 8, replica of 64, sense and cascode amplifiers, R_rep and R_ref, READY, power-down | yes |
+| bias_dac | circuit/bias_dac.sp, layout/bias_dac.tcl | IREF diode and gate-switched cells, all of one 10/2 um HV PMOS element, on their own cell line | yes |
+| level_shifter | circuit/level_shifter.sp | VDD to VCC, low while VDD is absent | no |
+| comparator | circuit/comparator.sp | PMOS-input StrongARM with SR latch | no |
+| sar_cal | rtl/sar_cal.sv, circuit/sar_cal.sp | calibration logic, and its d_cosim wrapper for ngspice | no |
+| top | circuit/pa_rf.sp, circuit/iseran_pa.sp | RF path with the VCC pin's decoupling and damping and the estimated interconnect, iseran_pa_analog, iseran_pa | |
+
+The drawn blocks are in doc/layout_pa_array.png, doc/layout_bias_mirror.png and doc/layout_bias_dac.png, drawn by tools/plot_layout.py from `make layout`. The replica and the reference group are interleaved about one centre, the sense device and its 1:30 copy share one array with dummies, R_rep sits between the R_ref units with dummies at the ends, and the DAC's elements stand in common centroid about the fixed cell inside a ring of dummies.
 
 ## Ports
 
@@ -39,7 +41,7 @@ iseran-pa is a 24 to 30 GHz power amplifier for the transmit antenna of a K-band
 |---|---|---|---|
 | RFIN | in | AC coupled | 50 ohm source, 3 dBm available at the operating point |
 | RFOUT | out | AC coupled | 50 ohm antenna load |
-| VCC | supply | 1.2 to 1.4 V | collector, bias, DAC, amplifiers, level shifters |
+| VCC | supply | 1.2 to 1.4 V | collector, bias, DAC, amplifiers, level shifters. Specified for a supply lead of up to 1 nH; the block carries its own decoupling and damping at the pin |
 | VDD | supply | 1.08 to 1.32 V | comparator and logic |
 | VSS | ground | 0 V | |
 | IREF | in | current | 50 uA drawn out of the pin by the host |
@@ -49,38 +51,68 @@ iseran-pa is a 24 to 30 GHz power amplifier for the transmit antenna of a K-band
 
 ## Calibration
 
-After RST_N rises the logic waits until READY (IREF is flowing) has been high for 8 clocks. It then makes five decisions, MSB first, each after 8 clocks of settling: a decision that the replica is high clears the trial bit. The half-unit cell stays off during the search, so the search ends on the highest code whose current does not exceed the target; the cell is then switched on, which puts the held bias within half an LSB of 6 mA. The logic raises PD, which turns off the replica, both amplifiers and the R_rep and R_ref branches, and raises DONE.
+After RST_N rises the logic waits until READY (IREF is flowing) has been high for 8 clocks. It then makes five decisions, MSB first, each after 14 clocks of settling (700 ns, over twice the slowest settling of vrep - vref). A decision that the replica is high clears the trial bit. The half-unit cell stays off during the search, so the search ends on the highest code whose current does not exceed the target. The cell is then switched on, which puts the held bias within half an LSB of 6 mA. The logic raises PD, which turns off the replica, both amplifiers and the R_rep and R_ref branches, and raises DONE.
+
+READY reads low while VCC is absent, whatever VDD does. If READY stays low for 8 clocks before DONE, the logic returns to its wait with code 16 and starts again once READY is back, so a short dip of vref at a code step does not restart the search.
 
 ## Results
 
-Every figure below is on the schematic (the core is not drawn yet) and comes from `signoff run signoff/iseran_pa.toml` on commit 6a6324c, whose verdict was SIGNOFF FAIL: the top bench at the fast corner and the drive sweep ran past the 30-minute time-out of one run, which is now 110 minutes for those two benches, and the remaining failures are the rows listed in signoff/pending. The corners are typical (tt, VCC 1.3 V, VDD 1.2 V, 27 C), slow (ss, wcs, 1.2 V, 1.08 V, 85 C), fast (ff, bcs, 1.4 V, 1.32 V, -20 C) and cold (ss, wcs, 1.2 V, 1.08 V, -20 C).
+Unless a note says otherwise, every figure below comes from the clean-clone `.ci/run` of commit e22bc65 (`make test`: the layout, the unit tests and `signoff run` on every configuration in signoff/). It took 12 minutes of wall time on 8 cores and 62 CPU minutes, against the aims of 30 minutes and 200 CPU minutes. Its verdicts were SIGNOFF PASS for bias_dac and bias_mirror and SIGNOFF OPEN for iseran_pa and pa_array, whose open items are all listed in signoff/pending.
 
-| Row | Limit | typical | slow | fast | cold | Bench |
+The benches simulate the drawn pa_array, bias_dac and bias_mirror from their extraction (capacitance only, with the DAC's and the mirror's parallel elements merged by tools/merge_parallel.py) and every other block from its schematic, since the coils, matching networks, comparator and level shifters are not drawn. Those rows are marked "extracted core" here; signoff prints them as "on the schematic", because not every cell they hold has a layout. The corners are typical (tt, VCC 1.3 V, VDD 1.2 V, 27 C), slow (ss, wcs, 1.2 V, 1.08 V, 85 C), fast (ff, bcs, 1.4 V, 1.32 V, -20 C) and cold (ss, wcs, 1.2 V, 1.08 V, -20 C).
+
+| Row | Limit | typical | slow | fast | cold | Netlist |
 |---|---|---|---|---|---|---|
-| PAE at 27 GHz, 3 dBm, after self-calibration | at least 15% (18% typical) | 30.6% | 30.2% | 28.5% (1) | 32.7% | top |
-| Calibrated array current error | at most 8% | 0.58% | 0.40% | 0.02% (1) | 0.68% | top |
-| Quiescent current, both rails, after DONE | at most 14 mA | 6.88 mA | | | | top |
-| S21 at 27 GHz | at least 6 dB | 10.64 dB | 8.37 dB | 11.94 dB | 10.25 dB | sparams |
-| K, least from 1 to 90 GHz | above 1 | 1.53 | 1.94 | 1.25 | 1.53 | sparams |
-| mu, least from 1 to 90 GHz | above 1 | 1.003 | 1.004 | 1.003 | 1.004 | sparams |
-| S11, worst from 24 to 30 GHz (stretch) | below -10 dB | -10.4 dB | -9.9 dB | -10.5 dB | -10.4 dB | sparams |
-| PAE at 24 GHz, 3 dBm | at least 12% at typical | 20.9% | 21.5% | 19.9% | 23.1% | pae |
-| PAE at 30 GHz, 3 dBm | at least 12% at typical | 34.4% | 21.7% | 34.8% | 28.3% | pae |
-| Collector peak, worst of 24, 27, 30 GHz | at most 3.8 V | 2.65 V | 2.30 V | 3.07 V | 2.41 V | pae |
-| Peak PAE at 27 GHz (stretch) | at least 25% | 30.7% (OP1dB 11.7 dBm), from `signoff sim ... psweep --corner typical`; timed out in the full run | | | | psweep |
-| Calibrated error, 30 mismatch samples | at most 8% in every sample | | | | worst 6.10%, mean 1.42% | cal |
-| Error before calibration, 30 samples (printed) | | | | | mean -9.2%, sigma 2.6%, mean less 3 sigma -17.2% | cal |
-| Sense loop phase margin | at least 45 deg | 81.5 deg | 81.2 deg | 81.8 deg | 77.3 deg | sense |
-| DAC half-span | at least 30% | 33.3% | 33.3% | 33.3% | 33.3% | dac |
-| Comparator offset, sigma of 30 samples | at most 3 mV | 1.05 mV | | | | comparator |
-| Calibration after VCC first, VDD first, late IREF | at most 8% | 0.58% | | | 0.68% | startup |
-| Logic bench failures and unknown outputs | 0 | 0 and 0 | | | | logic |
+| PAE at 27 GHz, 3 dBm, after self-calibration (top) | at least 15% (18% typical) | 29.3% | 28.2% | 27.3% | 30.8% | extracted core |
+| Calibrated array current error (top) | at most 8% | 0.36% | 0.96% | 0.28% | 0.86% | extracted core |
+| Quiescent current, both rails, after DONE (top) | at most 14 mA | 7.16 mA |  |  |  | extracted core |
+| S21 at 27 GHz | at least 6 dB | 9.45 dB | 7.29 dB | 10.93 dB | 9.05 dB | extracted core |
+| K, least from 1 to 90 GHz | above 1 | 1.972 | 2.270 | 1.746 | 2.131 | extracted core |
+| mu, least from 1 to 90 GHz | above 1 | 1.0007 | 1.0009 | 1.0005 | 1.0009 | extracted core |
+| K and mu with a 1 nH, 0.1 ohm VCC lead (project) | above 1 | 1.972 and 1.0050 | 2.271 and 1.0067 | 1.746 and 1.0035 | 2.131 and 1.0050 | extracted core |
+| K and mu with every coil at Q 10 (project) | above 1 | 2.602 and 1.0010 | 2.996 and 1.0012 | 2.307 and 1.0008 | 2.770 and 1.0012 | extracted core |
+| K and mu with every coil at Q 25 (project) | above 1 | 1.536 and 1.0005 | 1.774 and 1.0006 | 1.328 and 1.0004 | 1.690 and 1.0006 | extracted core |
+| S11, worst from 24 to 30 GHz (stretch) | below -10 dB | -10.75 dB | -10.51 dB | -10.11 dB | -10.12 dB | extracted core |
+| PAE at 24 GHz, 3 dBm (pae) | at least 12% at typical | 20.3% | | |  | extracted core |
+| PAE at 30 GHz, 3 dBm (pae) | at least 12% at typical | 30.9% | | |  | extracted core |
+| Collector peak, worst of 24, 27 and 30 GHz | at most 3.8 V (budget 3.5 V) | 2.70 V | 2.34 V | 3.14 V | 2.46 V | extracted core |
+| Peak PAE at 27 GHz (stretch) | at least 25% | 29.1% |  |  |  | extracted core |
+| Calibrated error, worst of 30 mismatch samples | at most 8% |  | | | 7.65% | extracted core |
+| Error before calibration, 3 sigma of 30 samples (printed) |  |  | | | 8.9% | extracted core |
+| Sense loop phase margin | at least 45 deg | 71.3 deg | 70.7 deg | 72.4 deg | 61.4 deg | extracted core |
+| Cascode loop phase margin | at least 45 deg | 55.0 deg | 58.4 deg | 50.5 deg | 53.0 deg | extracted core |
+| Reach of the array current about 6 mA (dac) | at least 30% | 36.2% | 32.7% | 33.3% | 37.1% | extracted core |
+| Comparator offset, sigma of 30 samples | at most 3 mV | 1.08 mV | 1.04 mV (1) | 1.17 mV (1) | 0.84 mV (1) | schematic |
+| Calibration after VCC first, VDD first, late IREF, VDD first with RST_N (worst) | at most 8% | 0.36% |  |  | 0.86% | extracted core |
+| Settling of vrep - vref after a code step (project) | at most 350 ns |  | 312 ns | |  | extracted core |
+| READY drops during the search (project) | 0 |  | | 0 |  | extracted core |
+| RST_N released during a 4 us VCC ramp (stretch) | at most 8% |  | | | 0.86% | extracted core |
+| Array peak before the first decision, 4 us ramp (stretch) | at most 8 mA |  | | | 6.05 mA | extracted core |
+| Collector V3/V1 at 24 GHz and V2/V1 at 30 GHz (project) | at most 0.1 | 0.015 and 0.021 | | |  | extracted core |
+| Harmonic shorts, \|Z(3f0)\| at 24 GHz and \|Z(2f0)\| at 30 GHz over Re Z(f0) (project) | at most 0.5 | 0.17 and 0.15 | 0.18 and 0.11 | 0.16 and 0.19 | 0.19 and 0.12 | extracted core |
+| Harmonic opens, \|Z(2f0)\| at 24 GHz and \|Z(3f0)\| at 30 GHz over Re Z(f0) (stretch, unmet) | at least 2.5 | 0.60 and 0.41 | 0.38 and 0.59 | 0.98 and 0.29 | 0.38 and 0.56 | extracted core |
+| Collector V2/V1 at 24 GHz and V3/V1 at 30 GHz (stretch, unmet) | at least 0.2 and 0.1 | 0.156 and 0.023 | | |  | extracted core |
+| Logic bench failures and unknown outputs | 0 | 0 and 0 | | |  | RTL |
 
-(1) The top bench at the fast corner timed out in the full run; this figure is from `signoff sim signoff/iseran_pa.toml top --corner fast` on the same circuits, which took 36 CPU minutes.
+(1) From `signoff sim signoff/iseran_pa.toml comparator --corner slow,fast,cold` with 30 samples on the circuits of commit e22bc65. The project row that holds these corners (comparator_offset_corners) was added after that run.
 
-The top bench's PAE at 27 GHz (30.6% at typical, code 19) agrees with the pae bench at the same code (30.5%) within 0.2 points, so the coarse time step of the long run does not bias it. Its waveforms at typical are in doc/top_typical.png, drawn by tools/plot_top.py from the run folder.
+The drawn blocks' own configurations:
 
-What is not met or not built is listed in signoff/pending: the model, the logic's flow, the drawn core with its extracted rows, and the planted faults that need those parts. The harmonic terminations of the output network miss their design target (|Z(2f0)| and |Z(3f0)| at least 2.5 times Re Z(f0)) at every corner; the stage still meets every PAE row, and the fallback to a 48-device array waits for a review. A `signoff run` takes about an hour on 8 cores, most of it in the top, pae, psweep and cal benches.
+| Block | Row | Limit | typical | slow | fast | cold | DRC and LVS |
+|---|---|---|---|---|---|---|---|
+| pa_array | collector capacitance at 6 mA, 27 GHz | at most 250 fF | 233.1 fF | 256.1 fF | 211.7 fF | 253.7 fF | clean |
+| bias_dac | worst code step, 10 mismatch samples | at most 0.5 LSB | 0.028 LSB | | | | clean |
+| bias_mirror | sense loop phase margin | at least 45 deg | 70.6 deg | 68.6 deg | 72.8 deg | 60.5 deg | clean |
+
+The planted faults are caught: a DAC fixed cell gated from the wrong line (dac_span falls to -1.65% at slow) and a base comb that shorts base to collector in the drawn array (LVS).
+
+The calibration record at the slow corner, `make cal-mc CORNER=slow TEMP=85` on commit e22bc65 outside CI, gives a worst calibrated error of 7.44% (sample 3) over 30 mismatch samples, in 13 CPU minutes. At the cold corner the worst of the 30 samples in CI is 7.65%, inside the 8% row by 0.35 points; the mirrors' spread stays above its budget (signoff/pending).
+
+The shortest benches were also run once outside CI at the crossings of the ranges (`signoff sim benches/crossings.toml sparams zload dac sense --corner fast_hot_low,ff_wcs_passives,ss_bcs_passives` on commit e22bc65). S21 (at least 7.61 dB), K (at least 1.77), mu (at least 1.0006), the DAC's reach (at least 34.4%) and both loop margins (at least 53.9 deg) hold there. The slow and cold crossing is the cold corner of every CI run. S11 misses its -10 dB stretch row, at -8.41 dB with ss devices and bcs passives and -9.60 dB with ff devices at 85 C and low supplies; this is listed in signoff/pending.
+
+The output network's harmonic terminations are a design target that the circuit does not meet yet. The shorts (the third harmonic at 24 GHz and the second at 30 GHz) sit at 0.11 to 0.19 times Re Z(f0), but the opens reach only 0.29 to 0.98 times Re Z(f0) against 2.5, and the collector waveform reads V2/V1 of 0.156 at 24 GHz and V3/V1 of 0.023 at 30 GHz, typical. Six recorded attempts are in the failure note on the harmonic terminations, in doc/failures. Every attempt that freed the collector cost S21 its row at the slow corner. The stage therefore runs close to class AB, with its harmonics held low, and meets every PAE row.
+
+The top bench's waveforms at typical are in doc/top_typical.png, drawn by tools/plot_top.py from that run's folder. PAE over the last ns of the 3 ns drive reads 30.93% at 30 GHz against 30.85% after a 20 ns drive, and 20.31% at 24 GHz against 20.11% (`signoff sim signoff/iseran_pa.toml pae --corner typical --at freq=24e9,30e9 --at t_drive=20n` on the same circuit), because the array is still heating at 3 ns where it draws the most current.
 
 ## Sign-off
 
@@ -88,14 +120,14 @@ The project needs `signoff`, the sign-off command installed on the build machine
 
 ## Use
 
-The flow needs ngspice 45 with its XSPICE d_cosim code model and Icarus Verilog's ivlng and libvvp, Icarus Verilog 13, Python 3 with NumPy, the IHP SG13G2 kit under PDK_ROOT, GNU make and `signoff`. `.ci/run` installs the Debian and Python packages.
+The flow needs ngspice 45 with its XSPICE d_cosim code model and Icarus Verilog's ivlng and libvvp, Icarus Verilog 13, Magic, Netgen and KLayout, Python 3 with NumPy, the IHP SG13G2 kit under PDK_ROOT, GNU make and `signoff`. `.ci/run` installs the Debian and Python packages. tools/plot_top.py also needs matplotlib.
 
 Run the main job, a drive sweep at 27 GHz on the default kit:
 
     make pae FREQ=27e9 VCC=1.3
 
-Pass the tests (the build, the unit tests of the measurements and `signoff run` on every configuration):
+Pass the tests (the layout, the unit tests and `signoff run` on every configuration):
 
     make test
 
-Other targets: `make sparams CORNER=slow` (S-parameters, K and mu, and a Touchstone file), `make cal-mc VCC=1.2 TEMP=-20` (calibration over 30 fixed-seed mismatch samples) and `make logic` (the logic's self-checking bench). `make model-check` and `make datasheet` are not built yet and are listed in signoff/pending.
+Other targets: `make layout` (draws and extracts the core into build/), `make sparams CORNER=slow` (S-parameters, K and mu, and a Touchstone file), `make cal-mc` (calibration over 30 fixed-seed mismatch samples, at the cold corner and VCC 1.2 V unless CORNER, VCC and TEMP say otherwise) and `make logic` (the logic's self-checking bench). `make model-check` and `make datasheet` are not built yet and are listed in signoff/pending.

@@ -35,7 +35,7 @@ Review of the plan
      - serious
      - Replica a full copy of the array, comparator designed to 1 mV sigma, quantisation counted at the landing codes, systematic terms added linearly
      - comparator with 30 samples at every corner, cal with 30 samples at cold, cal-mc with 30 samples at slow
-     - worst calibrated error 7.65% (sample 3) over 30 samples at cold; comparator offset 1.08 mV sigma at typical (full run) and 1.04, 1.17 and 0.84 mV at slow, fast and cold (sim comparator at those corners with 30 samples, after the full run); worst calibrated error 7.44% over 30 samples at slow (make cal-mc CORNER=slow TEMP=85 on commit e22bc65)
+     - worst calibrated error 7.65% (sample 3) over 30 samples at cold; comparator offset 1.08 mV sigma at typical (full run) and 1.04, 1.17 and 0.84 mV at slow, fast and cold (full run); worst calibrated error 7.44% over 30 samples at slow (make cal-mc CORNER=slow TEMP=85 on commit e22bc65)
    * - R4
      - The DAC half-span sat on the 30% row
      - serious
@@ -139,13 +139,13 @@ Review of the first circuit
      - moderate
      - Unused functions removed, worst-of figures tested with unequal values in both orders
      - unit tests
-     - unused functions removed; the worst-of picks in the post scripts have known-answer cases in both orders (unit tests)
+     - unused functions removed; the worst-of picks in the post scripts (settling, peaks) have known-answer cases in both orders (unit tests). Open: the least K and mu, OP1dB and the phase margins are still picked in the decks' control scripts, which have no known-answer case
    * - R19
      - A whole signoff run took over an hour on 8 cores
      - moderate
      - RF transients carry a 3 ns drive, calibration transients coarsened, every run timed
      - full run time
-     - the full run took 12 minutes of wall time and 62 CPU minutes on 8 cores (clean-clone .ci/run of commit e22bc65, the whole of make test)
+     - the full run took 15 minutes of wall time and 82 CPU minutes on 8 cores (clean-clone .ci/run of commit bff82ae, the whole of make test)
    * - R20
      - The least mu was read at the sweep's edge
      - moderate

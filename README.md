@@ -57,7 +57,7 @@ READY reads low while VCC is absent, whatever VDD does. If READY stays low for 8
 
 ## Results
 
-Unless a note says otherwise, every figure below comes from the clean-clone `.ci/run` of commit e22bc65 (`make test`: the layout, the unit tests and `signoff run` on every configuration in signoff/). It took 12 minutes of wall time on 8 cores and 62 CPU minutes, against the aims of 30 minutes and 200 CPU minutes. Its verdicts were SIGNOFF PASS for bias_dac and bias_mirror and SIGNOFF OPEN for iseran_pa and pa_array, whose open items are all listed in signoff/pending.
+Unless a paragraph says otherwise, every figure below comes from the clean-clone `.ci/run` of commit bff82ae (`make test`: the layout, the unit tests and `signoff run` on every configuration in signoff/). It took 15 minutes of wall time on 8 cores and 82 CPU minutes, against the aims of 30 minutes and 200 CPU minutes. The run of the previous commit, e22bc65, gave the same figures for every row that both hold. Its verdicts were SIGNOFF PASS for bias_dac and bias_mirror and SIGNOFF OPEN for iseran_pa and pa_array, whose open items are all listed in signoff/pending.
 
 The benches simulate the drawn pa_array, bias_dac and bias_mirror from their extraction (capacitance only, with the DAC's and the mirror's parallel elements merged by tools/merge_parallel.py) and every other block from its schematic, since the coils, matching networks, comparator and level shifters are not drawn. Those rows are marked "extracted core" here; signoff prints them as "on the schematic", because not every cell they hold has a layout. The corners are typical (tt, VCC 1.3 V, VDD 1.2 V, 27 C), slow (ss, wcs, 1.2 V, 1.08 V, 85 C), fast (ff, bcs, 1.4 V, 1.32 V, -20 C) and cold (ss, wcs, 1.2 V, 1.08 V, -20 C).
 
@@ -82,7 +82,7 @@ The benches simulate the drawn pa_array, bias_dac and bias_mirror from their ext
 | Sense loop phase margin | at least 45 deg | 71.3 deg | 70.7 deg | 72.4 deg | 61.4 deg | extracted core |
 | Cascode loop phase margin | at least 45 deg | 55.0 deg | 58.4 deg | 50.5 deg | 53.0 deg | extracted core |
 | Reach of the array current about 6 mA (dac) | at least 30% | 36.2% | 32.7% | 33.3% | 37.1% | extracted core |
-| Comparator offset, sigma of 30 samples | at most 3 mV | 1.08 mV | 1.04 mV (1) | 1.17 mV (1) | 0.84 mV (1) | schematic |
+| Comparator offset, sigma of 30 samples | at most 3 mV | 1.08 mV | 1.04 mV | 1.17 mV | 0.84 mV | schematic |
 | Calibration after VCC first, VDD first, late IREF, VDD first with RST_N (worst) | at most 8% | 0.36% |  |  | 0.86% | extracted core |
 | Settling of vrep - vref after a code step (project) | at most 350 ns |  | 312 ns | |  | extracted core |
 | READY drops during the search (project) | 0 |  | | 0 |  | extracted core |
@@ -93,8 +93,6 @@ The benches simulate the drawn pa_array, bias_dac and bias_mirror from their ext
 | Harmonic opens, \|Z(2f0)\| at 24 GHz and \|Z(3f0)\| at 30 GHz over Re Z(f0) (stretch, unmet) | at least 2.5 | 0.60 and 0.41 | 0.38 and 0.59 | 0.98 and 0.29 | 0.38 and 0.56 | extracted core |
 | Collector V2/V1 at 24 GHz and V3/V1 at 30 GHz (stretch, unmet) | at least 0.2 and 0.1 | 0.156 and 0.023 | | |  | extracted core |
 | Logic bench failures and unknown outputs | 0 | 0 and 0 | | |  | RTL |
-
-(1) From `signoff sim signoff/iseran_pa.toml comparator --corner slow,fast,cold` with 30 samples on the circuits of commit e22bc65. The project row that holds these corners (comparator_offset_corners) was added after that run.
 
 The drawn blocks' own configurations:
 
@@ -112,7 +110,7 @@ The shortest benches were also run once outside CI at the crossings of the range
 
 The output network's harmonic terminations are a design target that the circuit does not meet yet. The shorts (the third harmonic at 24 GHz and the second at 30 GHz) sit at 0.11 to 0.19 times Re Z(f0), but the opens reach only 0.29 to 0.98 times Re Z(f0) against 2.5, and the collector waveform reads V2/V1 of 0.156 at 24 GHz and V3/V1 of 0.023 at 30 GHz, typical. Six recorded attempts are in the failure note on the harmonic terminations, in doc/failures. Every attempt that freed the collector cost S21 its row at the slow corner. The stage therefore runs close to class AB, with its harmonics held low, and meets every PAE row.
 
-The top bench's waveforms at typical are in doc/top_typical.png, drawn by tools/plot_top.py from that run's folder. PAE over the last ns of the 3 ns drive reads 30.93% at 30 GHz against 30.85% after a 20 ns drive, and 20.31% at 24 GHz against 20.11% (`signoff sim signoff/iseran_pa.toml pae --corner typical --at freq=24e9,30e9 --at t_drive=20n` on the same circuit), because the array is still heating at 3 ns where it draws the most current.
+The top bench's waveforms at typical are in doc/top_typical.png, drawn by tools/plot_top.py from the run of e22bc65. PAE over the last ns of the 3 ns drive reads 30.93% at 30 GHz against 30.85% after a 20 ns drive, and 20.31% at 24 GHz against 20.11% (`signoff sim signoff/iseran_pa.toml pae --corner typical --at freq=24e9,30e9 --at t_drive=20n` on the same circuit), because the array is still heating at 3 ns where it draws the most current.
 
 ## Sign-off
 

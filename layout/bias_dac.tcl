@@ -102,13 +102,6 @@ set ports {vcc vss iref vgref out d0 d1 d2 d3 d4 half}
 dict for {net y} $bottoms {
     line $y
 }
-dict for {net y} $channels {
-    if {$net in $ports} {
-        line $y $edge
-        pin $net metal5 [expr {$edge - 1.0}] [expr {$y - 0.2}] $edge [expr {$y + 0.2}]
-    } else {
-        line $y
-    }
-}
+channel_lines $channels $ports $edge
 
 finish bias_dac

@@ -306,13 +306,6 @@ foreach bottoms [list $above $below $uppers] {
         }
     }
 }
-dict for {net y} $channels {
-    if {$net in $ports} {
-        line $y $edge
-        pin $net metal5 [expr {$edge - 1.0}] [expr {$y - 0.2}] $edge [expr {$y + 0.2}]
-    } else {
-        line $y
-    }
-}
+channel_lines $channels $ports $edge
 
 finish bias_mirror

@@ -44,6 +44,18 @@ proc line {y {edge {}}} {
     rect metal5 [expr {$low - 0.2}] [expr {$y - 0.2}] [expr {$high + 0.2}] [expr {$y + 0.2}]
 }
 
+# Every channel line, with a pin at the edge for each port
+proc channel_lines {channels ports edge} {
+    dict for {net y} $channels {
+        if {$net in $ports} {
+            line $y $edge
+            pin $net metal5 [expr {$edge - 1.0}] [expr {$y - 0.2}] $edge [expr {$y + 0.2}]
+        } else {
+            line $y
+        }
+    }
+}
+
 proc stack {x y layers} {
     foreach layer $layers {
         pad $layer $x $y

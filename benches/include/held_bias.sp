@@ -16,12 +16,6 @@ vhalf vdd half dc 0
 vpd vdd pd dc 0
 vcmpclk vdd cmpclk dc {vdd}
 
-* CONVERGENCE
-* With PD high the replica and the sense amplifier are off and some of their
-* nodes float, and the operating point can fail at single codes. A 1 Tohm
-* shunt at every node settles them and draws under 2 pA at the rails.
-.options rshunt=1e12
-
 .control
 * BIAS SEARCH
 * Successive approximation for the highest code at or under 6 mA, then the

@@ -1,0 +1,13 @@
+# Benches on the extracted core: slow transients, failed operating points, lost probes
+
+Seen when the drawn DAC and mirror first entered the models configuration (23 December 2026, before commit 34eab64):
+
+- The pae bench took 4 to 6 CPU minutes a run against 1 to 2.5 on the schematic (12 runs, 65 CPU minutes), because Magic's extraction writes every one of the DAC's 360 elements and the mirror's sense array as a device of its own, about 1,200 MOS in all.
+- The dac bench's operating point failed at the fast corner (gmin and source stepping and the transient operating point all failed at a replica device), while the schematic converged.
+- The sense bench's replica current, read as the sum of `@q.xmirror.xreplicaNN` collector currents, no longer existed, because extraction renumbers the devices. Every run of the bench was void.
+
+Fixes:
+
+- `make layout` merges the extraction's parallel MOS elements into one instance with m and drops the shorted dummies (tools/merge_parallel.py). The models configuration simulates that netlist through signoff's `extracted` key. The dac bench reads 36.206% at typical and the pae bench 28.336% at slow on either netlist. A pae run on the merged netlist takes about 1 CPU minute.
+- The configuration puts a 1 Tohm shunt on every node (rshunt), which brought the fast operating point back with the same figure as the schematic (33.32%).
+- The sense bench no longer reads the replica current. It keeps the loop margins, the VSD figures, the power-down shift and the feed resistance. The threshold interpolation that gave the mirrors' mismatch term went with it and has no replacement yet (signoff/pending).

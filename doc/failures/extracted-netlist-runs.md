@@ -2,7 +2,7 @@
 
 Seen when the drawn DAC and mirror first entered the models configuration (23 December 2026, before commit 34eab64):
 
-- The pae bench took 4 to 6 CPU minutes a run against 1 to 2.5 on the schematic (12 runs, 65 CPU minutes), because Magic's extraction writes every one of the DAC's 360 elements and the mirror's sense array as a device of its own, about 1,200 MOS in all.
+- The pae bench took 4 to 6 CPU minutes a run against 1 to 2.5 on the schematic (12 runs, 65 CPU minutes), because Magic's extraction writes every one of the DAC's 360 elements and the mirror's sense array as a device of its own, about 1,100 MOS in all.
 - The dac bench's operating point failed at the fast corner (gmin and source stepping and the transient operating point all failed at a replica device), while the schematic converged.
 - The sense bench's replica current, read as the sum of `@q.xmirror.xreplicaNN` collector currents, no longer existed, because extraction renumbers the devices. Every run of the bench was void.
 

@@ -12,7 +12,7 @@ SAMPLES ?= 30
 
 RTL_IMAGE := build/rtl/sar_cal.vvp
 
-.PHONY: all rtl layout layout-plots sparams pae cal-mc logic test clean
+.PHONY: all rtl layout layout-plots sparams pae cal-mc logic flow test clean
 
 all: rtl
 
@@ -25,6 +25,11 @@ $(RTL_IMAGE): rtl/sar_cal.sv
 
 logic:
 	bash benches/logic/run.sh
+
+# LOGIC FLOW
+# Synthesis, placement and routing in build/flow, then timing at the slow and fast corners
+flow:
+	bash flow/run.sh
 
 # DRAWN CORE
 # The blocks share build/layout/gen, so they are drawn one after another.

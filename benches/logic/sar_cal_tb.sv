@@ -1,4 +1,4 @@
-// Self-checking testbench of sar_cal against a behavioural replica and comparator.
+// Self-checking testbench of sar_cal against a model of the bias and its comparator.
 `timescale 1ns/1ps
 
 module sar_cal_tb;
@@ -31,12 +31,85 @@ module sar_cal_tb;
 
     always #(PERIOD / 2) clk = ~clk;
 
-    // ANALOG SIDE
-    // The replica reads high once the trial code is above the target.
+    // BIAS MODEL
+    // The array current is taken as linear in the code, from code 0 to code
+    // 31 with the half-unit cell on, which is half an LSB above code 31. The
+    // comparator's offset is referred to the array current through the sense
+    // path: R_rep (1.5 kohm) carries a 1:30 copy of the replica's current, so
+    // 1 mV at the comparator is 20 uA of array current. The ideal model reads
+    // in code units (no offset, zero at code 0, one unit per code).
+    localparam real SENSE_OHM = 1500.0 / 30.0;
+
+    string model_name = "ideal";
+    real   code0_ma = 0.0;
+    real   lsb_ma = 1.0;
+    real   offset_ma = 0.0;
+    real   decision_ns = 5.0;
+
+    function automatic real array_current(input logic [4:0] value, input logic half_on);
+        return code0_ma + (real'(value) + (half_on ? 0.5 : 0.0)) * lsb_ma;
+    endfunction
+
+    // The comparator reads high once the replica, less its offset, is above
+    // the target. Its decision is taken at the rising edge of cmp_clk and
+    // reaches CMP after the comparator's own decision time; the SR latch
+    // holds it until the next rising edge.
     always @(posedge cmp_clk) begin
         if (half !== 1'b0) fail("half-unit cell on during a decision");
-        cmp <= #5 (real'(code) > target);
+        if (^code === 1'bx)
+            cmp <= #(decision_ns) 1'bx;
+        else
+            cmp <= #(decision_ns) (array_current(code, 1'b0) - offset_ma > target);
     end
+
+    // The highest code whose current, with the offset, does not exceed the target
+    function automatic int expected_code(input real value);
+        int result = 0;
+        for (int k = 0; k < 32; k++)
+            if (array_current(k[4:0], 1'b0) - offset_ma <= value) result = k;
+        return result;
+    endfunction
+
+    // Values from the dac bench (array current at code 0 and at code 31 with
+    // the half cell) and the comparator bench (least and greatest offset of
+    // 30 mismatch samples, decision time of sample 1), read from the run
+    // folders of the clean-clone CI run of commit d5d1312.
+    task automatic use_corner(input int corner);
+        real code31_half_ma;
+        case (corner)
+            0: begin model_name = "typical"; code0_ma = 3.82764; code31_half_ma = 8.89085; decision_ns = 6.114; end
+            1: begin model_name = "slow";    code0_ma = 3.55728; code31_half_ma = 7.95958; decision_ns = 8.983; end
+            2: begin model_name = "fast";    code0_ma = 4.00077; code31_half_ma = 9.53258; decision_ns = 4.129; end
+            default: begin model_name = "cold"; code0_ma = 3.59016; code31_half_ma = 8.22446; decision_ns = 7.785; end
+        endcase
+        lsb_ma = (code31_half_ma - code0_ma) / 31.5;
+        offset_ma = 0.0;
+    endtask
+
+    function automatic real corner_offset_mv(input int corner, input int which);
+        case (which)
+            0: return 0.0;
+            1: case (corner) 0: return -3.1424; 1: return -2.9872; 2: return -3.2962; default: return -2.5065; endcase
+            2: case (corner) 0: return 1.5162; 1: return 1.5154; 2: return 1.6688; default: return 1.3552; endcase
+            // three sigma at the specification's limit of 3 mV
+            3: return -9.0;
+            default: return 9.0;
+        endcase
+    endfunction
+
+    task automatic use_ideal();
+        model_name = "ideal";
+        code0_ma = 0.0;
+        lsb_ma = 1.0;
+        offset_ma = 0.0;
+        decision_ns = 5.0;
+    endtask
+
+    // CASES
+    int  late_clocks[4] = '{1, 5, 37, 200};
+    real late_phases[5] = '{0.0, 12.0, 23.5, 24.5, 40.0};
+    int  dip_starts[3] = '{-5, -1, 1};   // edges from a decision's comparator clock
+    int  dip_clocks[6] = '{1, 3, 7, 8, 9, 20};
 
     // MONITOR
     int  edges;          // rising clock edges since READY last rose
@@ -49,7 +122,7 @@ module sar_cal_tb;
 
     task automatic fail(input string what);
         failures++;
-        $display("FAIL at %0t, target %0.2f: %s", $realtime, target, what);
+        $display("FAIL at %0t, %s model, offset %0.4f, target %0.4f: %s", $realtime, model_name, offset_ma, target, what);
     endtask
 
     // Icarus reads $isunknown of a concatenation wrongly, so the outputs are
@@ -125,8 +198,22 @@ module sar_cal_tb;
         rst_n = 1'b1;
     endtask
 
+    task automatic check_hold(input int expected, input int clocks);
+        repeat (clocks) begin
+            tick();
+            if (code !== expected[4:0] || done !== 1'b1 || half !== 1'b1 || pd !== 1'b1 || cmp_clk !== 1'b0) begin
+                fail("hold state not kept");
+                return;
+            end
+        end
+    endtask
+
+    int  searches = 0;
+
     task automatic finish_search(input int expected);
         int timeout = 0;
+        real held;
+        searches++;
         while (done !== 1'b1 && timeout < DONE_EDGE + 20) begin
             tick();
             timeout++;
@@ -138,21 +225,15 @@ module sar_cal_tb;
         if (done_edge != DONE_EDGE) fail($sformatf("done at edge %0d, not %0d", done_edge, DONE_EDGE));
         if (pulses != 5) fail($sformatf("%0d decisions, not 5", pulses));
         if (code !== expected[4:0]) fail($sformatf("held code %0d, not %0d", code, expected));
-        repeat (40) begin
-            tick();
-            if (code !== expected[4:0] || done !== 1'b1 || half !== 1'b1 || pd !== 1'b1 || cmp_clk !== 1'b0)
-                fail("hold state not kept");
-        end
-    endtask
 
-    function automatic int floor_code(input real value);
-        int result;
-        result = $rtoi(value);
-        if (real'(result) > value) result--;
-        if (result < 0) result = 0;
-        if (result > 31) result = 31;
-        return result;
-    endfunction
+        // Inside the DAC's reach the half cell puts the bias within half an LSB.
+        held = array_current(code, half) - offset_ma;
+        if (target >= array_current(5'd0, 1'b0) - offset_ma && target < array_current(5'd31, 1'b0) - offset_ma + lsb_ma
+                && (held - target > 0.5 * lsb_ma || target - held > 0.5 * lsb_ma))
+            fail($sformatf("held bias %0.4f, over half an LSB from the target", held));
+
+        check_hold(expected, 40);
+    endtask
 
     task automatic search(input real value);
         target = value;
@@ -160,7 +241,50 @@ module sar_cal_tb;
         tick();
         clear_monitor();
         ready = 1'b1;
-        finish_search(floor_code(value));
+        finish_search(expected_code(value));
+    endtask
+
+    // READY falls after the start for a whole number of clocks. The search
+    // must start over only when the synchroniser has read it low for the
+    // start's count of clocks before DONE would rise.
+    task automatic ready_dip(input real value, input int start_edge, input int clocks);
+        bit restarts;
+        int saved;
+        restarts = clocks >= READY_CLOCKS && start_edge + SYNC_CLOCKS + READY_CLOCKS <= DONE_EDGE;
+        target = value;
+        reset_for(3);
+        tick();
+        clear_monitor();
+        ready = 1'b1;
+        while (edges < start_edge) tick();
+        count_from_ready = restarts;
+        ready = 1'b0;
+        repeat (clocks) tick();
+        ready = 1'b1;
+        #2 count_from_ready = 1'b1;
+        if (restarts) begin
+            repeat (SYNC_CLOCKS) tick();
+            check_reset_values($sformatf("READY low for %0d clocks from edge %0d", clocks, start_edge));
+            saved = edges;
+            clear_monitor();
+            edges = saved;
+        end
+        finish_search(expected_code(value));
+    endtask
+
+    // READY rises a number of clocks after the release of reset, at a given
+    // time into the clock period.
+    task automatic ready_late(input real value, input int clocks, input real phase);
+        target = value;
+        reset_for(3);
+        tick();
+        clear_monitor();
+        repeat (clocks) begin
+            tick();
+            check_reset_values("waiting for READY");
+        end
+        #(phase) ready = 1'b1;
+        finish_search(expected_code(value));
     endtask
 
     initial begin
@@ -176,7 +300,8 @@ module sar_cal_tb;
         end
         check_reset_values("first reset");
 
-        // EVERY CODE AND BETWEEN CODES
+        // IDEAL COMPARATOR, EVERY CODE AND BETWEEN CODES
+        use_ideal();
         for (int k = 0; k < 32; k++) begin
             search(real'(k));
             search(real'(k) + 0.5);
@@ -263,13 +388,95 @@ module sar_cal_tb;
         clear_monitor();
         finish_search(26);
 
+        // BIAS MODEL, EVERY CODE AND BETWEEN CODES
+        // At each corner and offset the target is set just above, halfway
+        // between and just below the currents of neighbouring codes, below
+        // code 0, above code 31 and at 6 mA.
+        for (int corner = 0; corner < 4; corner++) begin
+            for (int which = 0; which < 5; which++) begin
+                use_corner(corner);
+                offset_ma = corner_offset_mv(corner, which) / SENSE_OHM;
+                for (int k = 0; k < 32; k++) begin
+                    search(array_current(k[4:0], 1'b0) - offset_ma + 0.01 * lsb_ma);
+                    search(array_current(k[4:0], 1'b0) - offset_ma + 0.5 * lsb_ma);
+                    search(array_current(k[4:0], 1'b0) - offset_ma + 0.99 * lsb_ma);
+                end
+                search(array_current(5'd0, 1'b0) - offset_ma - 0.5 * lsb_ma);
+                search(array_current(5'd31, 1'b0) - offset_ma + 1.5 * lsb_ma);
+                search(6.0);
+            end
+        end
+
+        // READY LATE
+        // The first decision counts from READY's rise, whatever its phase in
+        // the clock period; 23.5 and 24.5 ns after the tick fall half a
+        // nanosecond before and after a rising edge.
+        use_corner(1);
+        offset_ma = corner_offset_mv(1, 1) / SENSE_OHM;
+        foreach (late_clocks[i])
+            foreach (late_phases[j])
+                ready_late(5.2 + 0.37 * i, late_clocks[i], late_phases[j]);
+
+        // READY DIPS IN THE SEARCH
+        // Dips of 1 to 20 clocks start in the settling wait, just before the
+        // comparator clock and just after it, at each decision. The last two
+        // cases put the synchroniser's eighth low sample on the edge at which
+        // DONE would rise, and one edge later.
+        use_corner(0);
+        offset_ma = corner_offset_mv(0, 2) / SENSE_OHM;
+        for (int decision = 0; decision < 5; decision++)
+            foreach (dip_starts[i])
+                foreach (dip_clocks[j])
+                    ready_dip(5.9 + 0.05 * j, FIRST_PULSE_EDGE + decision * DECISION_CLOCKS + dip_starts[i], dip_clocks[j]);
+        ready_dip(6.0, DONE_EDGE - SYNC_CLOCKS - READY_CLOCKS, READY_CLOCKS);
+        ready_dip(6.0, DONE_EDGE - SYNC_CLOCKS - READY_CLOCKS + 1, READY_CLOCKS);
+
+        // READY LOST AFTER DONE
+        // The held code ignores READY.
+        use_corner(2);
+        offset_ma = corner_offset_mv(2, 1) / SENSE_OHM;
+        search(6.0);
+        ready = 1'b0;
+        check_hold(expected_code(6.0), 3 * READY_CLOCKS);
+        ready = 1'b1;
+        check_hold(expected_code(6.0), READY_CLOCKS);
+
+        // RESET AFTER DONE
+        // Reset is asserted between clock edges. With READY high through the
+        // reset the new search counts from the release; with READY low it
+        // waits for READY as after power-up.
+        use_corner(3);
+        offset_ma = corner_offset_mv(3, 2) / SENSE_OHM;
+        for (int variant = 0; variant < 2; variant++) begin
+            search(4.3 + 0.9 * variant);
+            #(13 + 9 * variant) rst_n = 1'b0;
+            #1 check_reset_values("reset after done");
+            target = 7.6 - 1.1 * variant;
+            if (variant == 1) ready = 1'b0;
+            repeat (3) begin
+                tick();
+                check_reset_values("held in reset after done");
+            end
+            rst_n = 1'b1;
+            clear_monitor();
+            if (variant == 1) begin
+                repeat (20) begin
+                    tick();
+                    check_reset_values("released after done, no READY");
+                end
+                ready = 1'b1;
+            end
+            finish_search(expected_code(target));
+        end
+
+        $display("searches = %0d", searches);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
     end
 
     initial begin
-        #(PERIOD * 200000);
+        #(PERIOD * 2000000);
         $display("FAIL: bench timed out");
         $finish;
     end

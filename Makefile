@@ -12,7 +12,7 @@ SAMPLES ?= 30
 
 RTL_IMAGE := build/rtl/sar_cal.vvp
 
-.PHONY: all rtl layout layout-plots sparams pae cal-mc logic flow test clean
+.PHONY: all rtl layout layout-plots sparams pae cal-mc logic flow datasheet model-check model-sweep model-mismatch test clean
 
 all: rtl
 
@@ -72,6 +72,39 @@ pae: all $(DRAWN)
 
 cal-mc: all $(DRAWN)
 	$(SIGNOFF) sim $(CONFIG) cal --corner $(or $(CORNER),cold) --samples $(SAMPLES) --at vcc=$(or $(VCC),1.2) --at temp=$(or $(TEMP),-20) --out build/cal-mc.$(or $(CORNER),cold)
+
+# DATASHEET
+# doc/datasheet.md and its plots from the sign-off run in build/signoff/iseran_pa.
+# Whatever that run lacks is run into build/datasheet, one corner a bench.
+datasheet: all $(DRAWN)
+	python3 tools/datasheet.py -j $(or $(JOBS),2)
+
+# MODEL
+# model-check runs the model bench at one corner and sets the model's PAE at
+# 27 GHz and 3 dBm beside the transistors'. The records share one model bench
+# run at CORNER and write doc/records; a failed run is recorded too.
+MODEL_CORNER := $(or $(CORNER),typical)
+MODEL_RUN    := build/model-record.$(MODEL_CORNER)
+MODEL_FOLDER := $(MODEL_RUN)/spec/model/$(MODEL_CORNER)
+DRAWS ?= 10000
+SEED  ?= 1
+
+model-check: all $(DRAWN)
+	status=0; $(SIGNOFF) sim $(CONFIG) model --corner $(MODEL_CORNER) -j 1 --out build/model-check.$(MODEL_CORNER) || status=$$?; \
+	  python3 -m model check build/model-check.$(MODEL_CORNER)/spec/model/$(MODEL_CORNER) && exit $$status
+
+$(MODEL_RUN).status: $(DRAWN) $(wildcard circuit/*.sp benches/model/* benches/include/*.sp) $(filter-out model/records.py model/__main__.py,$(wildcard model/*.py)) benches/pae.sp | all
+	mkdir -p build
+	status=0; $(SIGNOFF) sim $(CONFIG) model --corner $(MODEL_CORNER) -j 1 --out $(MODEL_RUN) > $(MODEL_RUN).log 2>&1 || status=$$?; \
+	  cat $(MODEL_RUN).log; echo $$status > $@
+
+model-sweep: $(MODEL_RUN).status
+	python3 -m model sweep $(MODEL_FOLDER) --status $< --log $(MODEL_RUN).log \
+	  --made-by "make model-sweep CORNER=$(MODEL_CORNER)" --out doc/records/model_sweep.$(MODEL_CORNER)
+
+model-mismatch: $(MODEL_RUN).status
+	python3 -m model mismatch $(MODEL_FOLDER) --status $< --log $(MODEL_RUN).log --draws $(DRAWS) --seed $(SEED) \
+	  --made-by "make model-mismatch CORNER=$(MODEL_CORNER) DRAWS=$(DRAWS) SEED=$(SEED)" --out doc/records/model_mismatch.$(MODEL_CORNER).md
 
 # TESTS
 test: all layout

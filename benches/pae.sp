@@ -20,6 +20,8 @@ xdut rfin rfout vcc vdd 0 iref c0 c1 c2 c3 c4 half pd cmpclk cmp ready iseran_pa
 * The supply coil carries the array's collector current and the choke its base current.
 .save v(vdd) i(vlogic) v(vcc) v(rfout) v(xdut.xrf.collector) v(xdut.xrf.emitter) i(vsupply)
 + i(l.xdut.xrf.xsupply.l1) i(l.xdut.xrf.xchoke.l1)
+* The two coils at the collector node carry the array's collector current between them.
+.save i(l.xdut.xrf.xlneutral.l1) i(l.xdut.xrf.xlead.l1)
 .options method=gear noinit
 
 .include benches/include/held_bias.sp
@@ -110,5 +112,21 @@ let ic_dc_ma = icol*1e3
 let gain_db = pout_dbm - pin_dbm
 let freq_ghz = f0/1e9
 print freq_ghz pin_dbm pae_pct pout_dbm gain_db vce_peak_v ib_dc_ua ic_dc_ma v2_v1 v3_v1
+
+* COLLECTOR WAVEFORM
+* Collector voltage and the array's collector current over the window, for
+* the datasheet. The scale is set to the window last, since it ends the plot.
+let icollector = i(l.xdut.xrf.xlneutral.l1) - i(l.xdut.xrf.xlead.l1)
+let last = length(time) - 1
+let first = length(time) - floor(mean(time ge $tstart)*length(time) + 0.5)
+set first = "$&first"
+set last = "$&last"
+let time_window = time[$first,$last]
+let vcollector_window = vcol[$first,$last]
+let icollector_window = icollector[$first,$last]
+setscale time_window
+set wr_singlescale
+set wr_vecnames
+wrdata collector.txt vcollector_window icollector_window
 .endc
 .end

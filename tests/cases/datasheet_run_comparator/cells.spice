@@ -1,0 +1,8 @@
+* The cells of bench comparator
+* comparator
+.subckt comparator vdd vss inp inn clk q
+.ends
+* pa_array, extracted by Magic
+.subckt pa_array c b e vss
+X0 c b e vss npn13g2 nx=1
+.ends

@@ -1,0 +1,3 @@
+* deck without its cells
+.include circuit/pa_rf.sp
+.end

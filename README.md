@@ -118,7 +118,7 @@ The project needs `signoff`, the sign-off command installed on the build machine
 
 ## Use
 
-The flow needs ngspice 45 with its XSPICE d_cosim code model and Icarus Verilog's ivlng and libvvp, Icarus Verilog 13, Magic, Netgen and KLayout, Python 3 with NumPy, the IHP SG13G2 kit under PDK_ROOT, GNU make and `signoff`. `.ci/run` installs the Debian and Python packages. tools/plot_top.py also needs matplotlib.
+The flow needs ngspice 45 with its XSPICE d_cosim code model and Icarus Verilog's ivlng and libvvp, Icarus Verilog 13, Magic, Netgen and KLayout, Yosys and OpenROAD with the OpenROAD flow scripts under FLOW_HOME (default /opt/orfs/flow), Python 3 with NumPy and matplotlib, the IHP SG13G2 kit under PDK_ROOT, GNU make and `signoff`. `.ci/run` installs the Debian and Python packages, runs `make test` and then `make datasheet`.
 
 Run the main job, a drive sweep at 27 GHz on the default kit:
 
@@ -128,4 +128,15 @@ Pass the tests (the layout, the unit tests and `signoff run` on every configurat
 
     make test
 
-Other targets: `make layout` (draws and extracts the core into build/), `make sparams CORNER=slow` (S-parameters, K and mu, and a Touchstone file), `make cal-mc` (calibration over 30 fixed-seed mismatch samples, at the cold corner and VCC 1.2 V unless CORNER, VCC and TEMP say otherwise) and `make logic` (the logic's self-checking bench). `make model-check` and `make datasheet` are not built yet and are listed in signoff/pending.
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws and extracts the core into build/ |
+| `make sparams CORNER=slow` | S-parameters, K and mu, and a Touchstone file |
+| `make cal-mc` | calibration over 30 fixed-seed mismatch samples, at the cold corner and VCC 1.2 V unless CORNER, VCC and TEMP say otherwise |
+| `make model-check CORNER=fast` | the model bench at one corner, with the model's and the transistors' PAE at 27 GHz and 3 dBm side by side |
+| `make model-sweep`, `make model-mismatch` | the model's records in doc/records: Pout, gain and PAE over drive from 24 to 30 GHz in 0.5 GHz steps, and the held current over 10,000 mismatch draws (CORNER, DRAWS and SEED may be given) |
+| `make datasheet` | doc/datasheet.md and its curves from the sign-off run in build/signoff, running what that run lacks |
+| `make logic` | the logic's self-checking bench in Icarus |
+| `make flow` | sar_cal through the OpenROAD flow, timed at the slow and fast corners |

@@ -144,6 +144,41 @@ class RunFiles(unittest.TestCase):
             datasheet.drive_points({"corner": "typical"}, "case")
 
 
+def two_port(s11, s21, s12, s22):
+    s = datasheet.np.empty((1, 2, 2), complex)
+    s[0] = [[s11, s12], [s21, s22]]
+    return s
+
+
+class Stability(unittest.TestCase):
+    def test_matched_pad(self):
+        # S11 = S22 = 0 and S21 = S12 = 0.5: K = (1 + 1/16)/(1/2), mu = 1/(1/4)
+        s = two_port(0, 0.5, 0.5, 0)
+        self.assertAlmostEqual(datasheet.rollett_k(s)[0], 2.125, places=12)
+        self.assertAlmostEqual(datasheet.edwards_mu(s)[0], 4.0, places=12)
+
+    def test_potentially_unstable(self):
+        # delta = 0.25 - 0.6 = -0.35, K = 0.6225/1.2, mu = 0.75/(0.675 + 0.6)
+        s = two_port(0.5, 2, 0.3, 0.5)
+        self.assertAlmostEqual(datasheet.rollett_k(s)[0], 0.51875, places=12)
+        self.assertAlmostEqual(datasheet.edwards_mu(s)[0], 0.75 / 1.275, places=12)
+
+    def test_mu_tells_the_ports_apart(self):
+        # delta = 0.1 - 0.6 = -0.5: mu = 0.75/1.05 with port 2 loaded, 0.96/1.2 with the ports swapped
+        forward = two_port(0.5, 2, 0.3, 0.2)
+        swapped = two_port(0.2, 2, 0.3, 0.5)
+        self.assertAlmostEqual(datasheet.edwards_mu(forward)[0], 0.75 / 1.05, places=12)
+        self.assertAlmostEqual(datasheet.edwards_mu(swapped)[0], 0.8, places=12)
+        self.assertAlmostEqual(datasheet.rollett_k(forward)[0], datasheet.rollett_k(swapped)[0], places=12)
+
+    def test_phase_counts(self):
+        # S11 = 0.5j against 0.5: |delta| and the mu denominator change
+        s = two_port(0.5j, 2, 0.3, 0.5)
+        delta = 0.25j - 0.6
+        self.assertAlmostEqual(datasheet.rollett_k(s)[0], (0.5 + abs(delta) ** 2) / 1.2, places=12)
+        self.assertAlmostEqual(datasheet.edwards_mu(s)[0], 0.75 / (abs(0.5 - delta * -0.5j) + 0.6), places=12)
+
+
 class Worst(unittest.TestCase):
     def test_least_for_a_lower_limit_in_both_orders(self):
         self.assertEqual(datasheet.worst([7.29, 9.45], low=6), 7.29)

@@ -199,6 +199,20 @@ def read_touchstone(path):
     return frequency, s
 
 
+def rollett_k(s):
+    """Rollett's K of each point of S (points x 2 x 2)."""
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    return (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
+
+
+def edwards_mu(s):
+    """Edwards and Sinsky's mu of each point, the load-side one (port 2 loaded)."""
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    return (1 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + abs(s12 * s21))
+
+
 def read_stability(path):
     """The sparams bench's mu.txt: frequency, mu, K and S21 in dB."""
     data = numeric_rows(path, read_text(path), 8)
@@ -778,6 +792,12 @@ def gather(options):
     if (len(frequency) != len(sheet.frequency) or np.any(np.abs(frequency - sheet.frequency) > 1e-6 * frequency)
             or np.any(np.abs(20 * np.log10(np.abs(sheet.s[:, 1, 0])) - s21_db) > 1e-3)):
         raise DatasheetError(f"{touchstone} and mu.txt beside it do not hold the same sweep")
+    # The deck computes K and mu in its control script. They are computed again
+    # here from the Touchstone file, whose seven digits limit K at 1 GHz, where
+    # S12 S21 is near 1e-5, to about 1e-4.
+    if (np.any(np.abs(rollett_k(sheet.s) - k) > 1e-3 * np.abs(k))
+            or np.any(np.abs(edwards_mu(sheet.s) - mu) > 1e-5 * np.abs(mu))):
+        raise DatasheetError(f"{touchstone.parent / 'mu.txt'}: K or mu differ from those of {touchstone.name}")
     figures = read_printed(touchstone.parent / "run.log", ["k_min", "mu_min", "s21_27g_db", "s11_max_db"])
     if abs(k.min() - figures["k_min"]) > 1e-6 * figures["k_min"] or abs(mu.min() - figures["mu_min"]) > 1e-6:
         raise DatasheetError(f"{touchstone.parent / 'mu.txt'}: its least K and mu are not those the run prints")

@@ -160,22 +160,14 @@ let v1 = {$injection1}.v1
 let i1 = {$injection1}.i1
 let v2 = v(xmirror.senseinput)
 let i2 = vprobe1#branch
-let d = 2*(i1*v2 - v1*i2) + v1 + i2
-let loop1 = -1/(1 - 1/d)
-let gain1 = db(loop1)
-let phase1 = 180/pi*cph(loop1)
-let unity1 = -1
-meas ac unity1 when gain1=0 fall=1
-if unity1 gt 0
-  meas ac phaseunity1 find phase1 at=unity1
-  let margin1 = 180 + phaseunity1
-  echo "unity_gain_hz = $&unity1"
-  echo "phase_margin_deg = $&margin1"
+.include benches/include/loop_margin.sp
+if unity_hz gt 0
+  echo "unity_gain_hz = $&unity_hz"
+  echo "phase_margin_deg = $&margin_deg"
 else
   echo "sense loop gain never crosses 0 dB"
 end
-let dcgain1 = gain1[0]
-echo "loop_gain_db = $&dcgain1"
+echo "loop_gain_db = $&loop_gain_db"
 
 * CASCODE LOOP
 alter vprobe2 acmag=1
@@ -191,22 +183,14 @@ let v1 = {$injection2}.v1
 let i1 = {$injection2}.i1
 let v2 = v(xmirror.copyinput)
 let i2 = vprobe2#branch
-let d = 2*(i1*v2 - v1*i2) + v1 + i2
-let loop2 = -1/(1 - 1/d)
-let gain2 = db(loop2)
-let phase2 = 180/pi*cph(loop2)
-let unity2 = -1
-meas ac unity2 when gain2=0 fall=1
-if unity2 gt 0
-  meas ac phaseunity2 find phase2 at=unity2
-  let margin2 = 180 + phaseunity2
-  echo "unity_gain2_hz = $&unity2"
-  echo "phase_margin2_deg = $&margin2"
+.include benches/include/loop_margin.sp
+if unity_hz gt 0
+  echo "unity_gain2_hz = $&unity_hz"
+  echo "phase_margin2_deg = $&margin_deg"
 else
   echo "cascode loop gain never crosses 0 dB"
 end
-let dcgain2 = gain2[0]
-echo "loop_gain2_db = $&dcgain2"
+echo "loop_gain2_db = $&loop_gain_db"
 
 * NOISE AT VREP
 * The floor of R_rep alone is sqrt(4kT x 1.5 kohm), about 5 nV/rtHz. The

@@ -139,7 +139,7 @@ Review of the first circuit
      - moderate
      - Unused functions removed, worst-of figures tested with unequal values in both orders
      - unit tests
-     - unused functions removed; the worst-of picks in the post scripts (settling, peaks) have known-answer cases in both orders (unit tests). Open: the least K and mu, OP1dB and the phase margins are still picked in the decks' control scripts, which have no known-answer case
+     - unused functions removed; the worst-of picks in the post scripts (settling, peaks) have known-answer cases in both orders (unit tests). The OP1dB interpolation and the loops' phase margin now sit in benches/include, each with a known-answer deck (tests/test_deck_picks.py: a two-pole loop of 65.66 deg, and OP1dB between levels, before the first level and at the first of two crossings); sense, psweep and the mirror's loop bench print the same figures as before at typical. The decks' K and mu are computed again from the Touchstone file by make datasheet and agree within 1e-4, and the formulas there have known-answer tests
    * - R19
      - A whole signoff run took over an hour on 8 cores
      - moderate

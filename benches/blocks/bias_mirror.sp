@@ -53,21 +53,13 @@ let v1 = {$injection}.v1
 let i1 = {$injection}.i1
 let v2 = v(xmirror.senseinput)
 let i2 = vprobe#branch
-let d = 2*(i1*v2 - v1*i2) + v1 + i2
-let loop = -1/(1 - 1/d)
-let gain = db(loop)
-let phase = 180/pi*cph(loop)
-let unity = -1
-meas ac unity when gain=0 fall=1
-if unity gt 0
-  meas ac phaseunity find phase at=unity
-  let margin = 180 + phaseunity
-  echo "unity_gain_hz = $&unity"
-  echo "phase_margin_deg = $&margin"
+.include benches/include/loop_margin.sp
+if unity_hz gt 0
+  echo "unity_gain_hz = $&unity_hz"
+  echo "phase_margin_deg = $&margin_deg"
 else
   echo "error: the sense loop gain never crosses 0 dB"
 end
-let dcgain = gain[0]
-echo "loop_gain_db = $&dcgain"
+echo "loop_gain_db = $&loop_gain_db"
 .endc
 .end

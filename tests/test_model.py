@@ -340,7 +340,7 @@ class BenchLogs(unittest.TestCase):
            for f in (24e9, 27e9, 30e9) for p in ((-9, -3, 0, 6) if f == 27e9 else (-9, -3, 3, 6))])
 
     def test_drive_log_reads(self):
-        held, drive = bench.read_drive(self.DRIVE)
+        held, drive = bench.read_drive([self.DRIVE])
         self.assertEqual(held, 13)
         self.assertEqual(len(drive), 12)
         self.assertEqual({point["role"] for point in drive}, {"fit"})
@@ -352,20 +352,29 @@ class BenchLogs(unittest.TestCase):
             log = self.DRIVE.replace("pout_dbm=0 ", bad + " ", 1)
             self.assertNotEqual(log, self.DRIVE)
             with self.assertRaises(bench.BenchError):
-                bench.read_drive(log)
+                bench.read_drive([log])
 
     def test_missing_figures_and_levels_fail(self):
         with self.assertRaises(bench.BenchError):
-            bench.read_drive(self.DRIVE.replace("code = 1.3000000000e+01\n", ""))
+            bench.read_drive([self.DRIVE.replace("code = 1.3000000000e+01\n", "")])
         with self.assertRaises(bench.BenchError):
-            bench.read_drive(self.DRIVE + "\ncode = 1.4e+01")
+            bench.read_drive([self.DRIVE + "\ncode = 1.4e+01"])
         lines = self.DRIVE.splitlines()
         with self.assertRaises(bench.BenchError):
-            bench.read_drive("\n".join(lines[:-1]))
+            bench.read_drive(["\n".join(lines[:-1])])
         with self.assertRaises(bench.BenchError):
-            bench.read_drive(self.DRIVE.replace("freq_hz=2.7e+10 pin_dbm=0 ", "freq_hz=2.7e+10 pin_dbm=3 "))
+            bench.read_drive([self.DRIVE.replace("freq_hz=2.7e+10 pin_dbm=0 ", "freq_hz=2.7e+10 pin_dbm=3 ")])
         with self.assertRaises(bench.BenchError):
-            bench.read_drive("")
+            bench.read_drive([""])
+
+    def test_one_log_a_frequency(self):
+        lines = self.DRIVE.splitlines()
+        logs = [lines[0] + "\n" + "\n".join(lines[2 + 4 * k:6 + 4 * k]) for k in range(3)]
+        held, drive = bench.read_drive(logs)
+        self.assertEqual((held, len(drive)), (13, 12))
+        logs[1] = logs[1].replace("code = 1.3000000000e+01", "code = 1.4000000000e+01")
+        with self.assertRaisesRegex(bench.BenchError, "codes"):
+            bench.read_drive(logs)
 
     def test_check_log_reads_the_pae_bench(self):
         log = "code = 1.3e+01\nfreq_ghz = 2.7e+01\npin_dbm = 3.0\npae_pct = 2.9e+01\npout_dbm = 1.2e+01\ngain_db = 9.0\n"

@@ -3,7 +3,6 @@
 import json
 import math
 import os
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -43,27 +42,54 @@ def compose(deck, header, netlist, parameters=()):
                       *lines[1:end], *settings, *lines[end:]]) + "\n"
 
 
-def simulate(name, text, folder):
-    """Run one deck in ngspice; returns its output and the CPU seconds it took.
+def start(name, text, folder):
+    """Start one deck in ngspice, in a work folder of its own.
 
-    The output and ngspice's notes go to separate files, since the two
-    streams interleave mid-line in one.
+    The deck, its output and ngspice's notes stay beside the work folder,
+    in separate files, since the two streams interleave mid-line in one.
     """
     deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
     deck.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    work = folder / name
+    work.mkdir(exist_ok=True)
+    out = (folder / f"{name}.log").open("w")
+    notes = (folder / f"{name}.err").open("w")
     try:
-        with log.open("w") as out, (folder / f"{name}.err").open("w") as notes:
-            completed = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
-                                       stderr=notes, check=False)
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=work, stdout=out, stderr=notes)
     except OSError as error:
+        out.close()
+        notes.close()
         raise BenchError(f"cannot run ngspice: {error}") from error
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if completed.returncode != 0:
-        raise BenchError(f"ngspice exited with {completed.returncode} on {deck.name}; see {log} and {name}.err")
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    return log.read_text(errors="replace"), cpu
+    return {"name": name, "process": process, "files": (out, notes), "log": folder / f"{name}.log"}
+
+
+def finish(run):
+    """Wait for a run; returns its output and the CPU seconds that it took."""
+    _, status, usage = os.wait4(run["process"].pid, 0)
+    run["process"].returncode = os.waitstatus_to_exitcode(status)
+    for handle in run["files"]:
+        handle.close()
+    if run["process"].returncode != 0:
+        raise BenchError(f"ngspice exited with {run['process'].returncode} on {run['name']}.sp; "
+                         f"see {run['log']} and {run['name']}.err")
+    return run["log"].read_text(errors="replace"), usage.ru_utime + usage.ru_stime
+
+
+def simulate_all(decks, folder):
+    """Run the decks side by side, one ngspice thread each; returns their
+    outputs and CPU seconds by name. A failure stops the others."""
+    started = []
+    try:
+        for name, text in decks:
+            started.append(start(name, text, folder))
+        return {run["name"]: finish(run) for run in started}
+    finally:
+        for run in started:
+            if run["process"].returncode is None:
+                run["process"].kill()
+                run["process"].wait()
+                for handle in run["files"]:
+                    handle.close()
 
 
 # LOG READING
@@ -145,10 +171,14 @@ def read_gain(log):
     return held, small_signal, quiescent, search
 
 
-def read_drive(log):
-    held = held_code(log)
+def read_drive(logs):
+    """The drive points of the drive runs, one log a frequency, which must hold one code."""
+    codes = {held_code(log) for log in logs}
+    if len(codes) != 1:
+        raise BenchError(f"the drive runs hold codes {sorted(codes)}")
+    held = codes.pop()
     drive = []
-    for point in points(log, "drive_point", ("freq_hz", "pin_dbm", "pout_dbm", "pdc_mw", "pae_pct",
+    for point in points("\n".join(logs), "drive_point", ("freq_hz", "pin_dbm", "pout_dbm", "pdc_mw", "pae_pct",
                                              "isupply_ma", "iarray_ma", "ilogic_ua")):
         drive.append({**point, "gain_db": point["pout_dbm"] - point["pin_dbm"], "role": "fit"})
     for freq_hz in DRIVE_HZ:
@@ -199,19 +229,20 @@ def run():
     temp = finite(setting("SIGNOFF_TEMP"), "SIGNOFF_TEMP")
     folder.mkdir(parents=True, exist_ok=True)
 
-    runs = []
-    log, cpu = simulate("gain", compose(GAIN_DECK, header, netlist), folder)
-    runs.append({"name": "gain", "deck": GAIN_DECK, "cpu_s": cpu})
-    held, small_signal, quiescent, search = read_gain(log)
+    # BLOCK RUNS
+    # The runs are independent, each with its own search for the held code,
+    # so they run side by side to keep the bench's wall time near that of one
+    # drive frequency.
+    decks = [("gain", GAIN_DECK, [])]
+    decks += [(f"drive_{freq_hz / 1e9:g}g", DRIVE_DECK, [("drive_freq", f"{freq_hz:g}")]) for freq_hz in DRIVE_HZ]
+    decks += [("check", CHECK_DECK, [("freq", f"{CHECK_HZ:g}"), ("pavail_dbm", f"{CHECK_DBM:g}")])]
+    outputs = simulate_all([(name, compose(deck, header, netlist, parameters)) for name, deck, parameters in decks],
+                           folder)
+    runs = [{"name": name, "deck": deck, "cpu_s": outputs[name][1]} for name, deck, _ in decks]
 
-    log, cpu = simulate("drive", compose(DRIVE_DECK, header, netlist), folder)
-    runs.append({"name": "drive", "deck": DRIVE_DECK, "cpu_s": cpu})
-    held_drive, drive = read_drive(log)
-
-    log, cpu = simulate("check", compose(CHECK_DECK, header, netlist,
-                                         [("freq", f"{CHECK_HZ:g}"), ("pavail_dbm", f"{CHECK_DBM:g}")]), folder)
-    runs.append({"name": "check", "deck": CHECK_DECK, "cpu_s": cpu})
-    held_check, check = read_check(log)
+    held, small_signal, quiescent, search = read_gain(outputs["gain"][0])
+    held_drive, drive = read_drive([outputs[f"drive_{f / 1e9:g}g"][0] for f in DRIVE_HZ])
+    held_check, check = read_check(outputs["check"][0])
 
     if not held == held_drive == held_check:
         raise BenchError(f"the runs hold different codes: gain {held}, drive {held_drive}, check {held_check}")

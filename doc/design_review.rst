@@ -47,7 +47,7 @@ Review of the plan
      - serious
      - Four to six drive levels at 24, 27 and 30 GHz, with the 27 GHz, 3 dBm point held out
      - model bench
-     - open: the model is not built yet
+     - the fit takes four levels at each of 24, 27 and 30 GHz and never the 27 GHz, 3 dBm point; the model's PAE there lies 0.27 to 0.97 points from the transistors over the corners, and its OP1dB at 27 GHz is 12.31 dBm against 12.08 dBm from psweep at typical (full run)
    * - R6
      - Calibration could run before the bias exists
      - serious

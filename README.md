@@ -32,6 +32,8 @@ iseran-pa is a 24 to 30 GHz power amplifier for the transmit antenna of a K-band
 | comparator | circuit/comparator.sp | PMOS-input StrongARM with SR latch | no |
 | sar_cal | rtl/sar_cal.sv, circuit/sar_cal.sp | calibration logic, and its d_cosim wrapper for ngspice | no |
 | top | circuit/pa_rf.sp, circuit/iseran_pa.sp | RF path with the VCC pin's decoupling and damping and the estimated interconnect, iseran_pa_analog, iseran_pa | |
+| model | model/, benches/model/run.py | Rapp compression on a gain that follows the DC current, PAE against frequency and bias code, and the residual bias error, fitted at each corner to its own block runs | |
+| flow | flow/ | sar_cal through the stock OpenROAD flow for ihp-sg13g2, timed at the slow and fast corners with a 5% derate | routed, not placed in the core |
 
 The drawn blocks are in doc/layout_pa_array.png, doc/layout_bias_mirror.png and doc/layout_bias_dac.png, drawn by tools/plot_layout.py from `make layout`. The replica and the reference group are interleaved about one centre, the sense device and its 1:30 copy share one array with dummies, R_rep sits between the R_ref units with dummies at the ends, and the DAC's elements stand in common centroid about the fixed cell inside a ring of dummies.
 
@@ -55,54 +57,67 @@ After RST_N rises the logic waits until READY (IREF is flowing) has been high fo
 
 READY reads low while VCC is absent, whatever VDD does. If READY stays low for 8 clocks before DONE, the logic returns to its wait with code 16 and starts again once READY is back, so a short dip of vref at a code step does not restart the search.
 
+## Model
+
+The model in model/ holds the stage as a Rapp curve whose linear gain, G0 (1 + dI/Iq)^x, starts at the AC run's S21 and rises with the DC current, because the array's current grows under drive as its junctions rectify (see the failure note on the model's gain expansion). The saturation, smoothness, expansion and DC growth are fitted at each corner to four drive levels at each of 24, 27 and 30 GHz, which the model bench runs on the extracted core. The 27 GHz, 3 dBm point is kept out of the fit and compared with a transistor run of the pae deck, which `make model-check CORNER=slow` prints for any corner. Between the fitted frequencies the large-signal parameters are interpolated and the small-signal gain is that of the AC run.
+
+The residual bias error takes the held current at every code from the same runs, and draws the comparator offset and the untrimmed replica-to-array mismatch. It leaves out the HV PMOS mirrors and R_rep against R_ref, so it reads below the calibration bench (signoff/pending). The records of `make model-sweep` and `make model-mismatch` are in doc/records.
+
 ## Results
 
-Unless a paragraph says otherwise, every figure below comes from the clean-clone `.ci/run` of commit bff82ae (`make test`: the layout, the unit tests and `signoff run` on every configuration in signoff/). It took 15 minutes of wall time on 8 cores and 82 CPU minutes, against the aims of 30 minutes and 200 CPU minutes. The run of the previous commit, e22bc65, gave the same figures for every row that both hold. Its verdicts were SIGNOFF PASS for bias_dac and bias_mirror and SIGNOFF OPEN for iseran_pa and pa_array, whose open items are all listed in signoff/pending.
+Unless a paragraph says otherwise, every figure below comes from the clean-clone `.ci/run` of commit b358355 (`make test`: the layout, the unit tests and `signoff run` on every configuration in signoff/, then `make datasheet`). It took 24 minutes of wall time on 8 cores and 157 CPU minutes (user), against the aims of 30 minutes and 200 CPU minutes. Its verdicts were SIGNOFF PASS for bias_dac, bias_mirror and iseran_pa, and SIGNOFF OPEN for pa_array, whose open item is listed in signoff/pending. doc/datasheet.md, generated from the same run, holds every row with its source and run.
 
 The benches simulate the drawn pa_array, bias_dac and bias_mirror from their extraction (capacitance only, with the DAC's and the mirror's parallel elements merged by tools/merge_parallel.py) and every other block from its schematic, since the coils, matching networks, comparator and level shifters are not drawn. Those rows are marked "extracted core" here; signoff prints them as "on the schematic", because not every cell they hold has a layout. The corners are typical (tt, VCC 1.3 V, VDD 1.2 V, 27 C), slow (ss, wcs, 1.2 V, 1.08 V, 85 C), fast (ff, bcs, 1.4 V, 1.32 V, -20 C) and cold (ss, wcs, 1.2 V, 1.08 V, -20 C).
 
 | Row | Limit | typical | slow | fast | cold | Netlist |
 |---|---|---|---|---|---|---|
-| PAE at 27 GHz, 3 dBm, after self-calibration (top) | at least 15% (18% typical) | 29.3% | 28.2% | 27.3% | 30.8% | extracted core |
+| PAE at 27 GHz, 3 dBm, after self-calibration (top) | at least 15% (18% typical) | 29.2% | 28.1% | 27.2% | 30.7% | extracted core |
 | Calibrated array current error (top) | at most 8% | 0.36% | 0.96% | 0.28% | 0.86% | extracted core |
 | Quiescent current, both rails, after DONE (top) | at most 14 mA | 7.16 mA |  |  |  | extracted core |
-| S21 at 27 GHz | at least 6 dB | 9.45 dB | 7.29 dB | 10.93 dB | 9.05 dB | extracted core |
-| K, least from 1 to 90 GHz | above 1 | 1.972 | 2.270 | 1.746 | 2.131 | extracted core |
+| S21 at 27 GHz | at least 6 dB | 9.46 dB | 7.31 dB | 10.92 dB | 9.07 dB | extracted core |
+| K, least from 1 to 90 GHz | above 1 | 1.960 | 2.257 | 1.734 | 2.119 | extracted core |
 | mu, least from 1 to 90 GHz | above 1 | 1.0007 | 1.0009 | 1.0005 | 1.0009 | extracted core |
-| K and mu with a 1 nH, 0.1 ohm VCC lead (project) | above 1 | 1.972 and 1.0050 | 2.271 and 1.0067 | 1.746 and 1.0035 | 2.131 and 1.0050 | extracted core |
-| K and mu with every coil at Q 10 (project) | above 1 | 2.602 and 1.0010 | 2.996 and 1.0012 | 2.307 and 1.0008 | 2.770 and 1.0012 | extracted core |
-| K and mu with every coil at Q 25 (project) | above 1 | 1.536 and 1.0005 | 1.774 and 1.0006 | 1.328 and 1.0004 | 1.690 and 1.0006 | extracted core |
-| S11, worst from 24 to 30 GHz (stretch) | below -10 dB | -10.75 dB | -10.51 dB | -10.11 dB | -10.12 dB | extracted core |
-| PAE at 24 GHz, 3 dBm (pae) | at least 12% at typical | 20.3% | | |  | extracted core |
-| PAE at 30 GHz, 3 dBm (pae) | at least 12% at typical | 30.9% | | |  | extracted core |
+| K and mu with a 1 nH, 0.1 ohm VCC lead (project) | above 1 | 1.960 and 1.0050 | 2.258 and 1.0067 | 1.734 and 1.0035 | 2.120 and 1.0050 | extracted core |
+| K and mu with every coil at Q 10 (project) | above 1 | 2.586 and 1.0010 | 2.978 and 1.0012 | 2.291 and 1.0008 | 2.755 and 1.0012 | extracted core |
+| K and mu with every coil at Q 25 (project) | above 1 | 1.528 and 1.0005 | 1.764 and 1.0006 | 1.330 and 1.0004 | 1.681 and 1.0006 | extracted core |
+| S11, worst from 24 to 30 GHz (stretch) | below -10 dB | -10.73 dB | -10.50 dB | -10.10 dB | -10.11 dB | extracted core |
+| PAE at 24 GHz, 3 dBm (pae) | at least 12% at typical | 20.2% |  |  |  | extracted core |
+| PAE at 30 GHz, 3 dBm (pae) | at least 12% at typical | 31.0% |  |  |  | extracted core |
 | Collector peak, worst of 24, 27 and 30 GHz | at most 3.8 V (budget 3.5 V) | 2.70 V | 2.34 V | 3.14 V | 2.46 V | extracted core |
-| Peak PAE at 27 GHz (stretch) | at least 25% | 29.1% |  |  |  | extracted core |
-| Calibrated error, worst of 30 mismatch samples | at most 8% |  | | | 7.65% | extracted core |
-| Error before calibration, 3 sigma of 30 samples (printed) |  |  | | | 8.9% | extracted core |
+| Peak PAE at 27 GHz (stretch) | at least 25% | 29.0% |  |  |  | extracted core |
+| Calibrated error, worst of 30 mismatch samples | at most 8% |  |  |  | 7.65% | extracted core |
+| Error before calibration, 3 sigma about the mean of 30 samples (printed) |  |  |  |  | -10.3 to 8.9% | extracted core |
 | Sense loop phase margin | at least 45 deg | 71.3 deg | 70.7 deg | 72.4 deg | 61.4 deg | extracted core |
 | Cascode loop phase margin | at least 45 deg | 55.0 deg | 58.4 deg | 50.5 deg | 53.0 deg | extracted core |
 | Reach of the array current about 6 mA (dac) | at least 30% | 36.2% | 32.7% | 33.3% | 37.1% | extracted core |
-| Comparator offset, sigma of 30 samples | at most 3 mV | 1.08 mV | 1.04 mV | 1.17 mV | 0.84 mV | schematic |
+| Comparator offset, sigma of 30 samples | at most 3 mV | 1.08 mV |  |  |  | schematic |
+| Comparator offset at the other corners, sigma of 30 samples (project) | at most 3 mV |  | 1.04 mV | 1.17 mV | 0.84 mV | schematic |
 | Calibration after VCC first, VDD first, late IREF, VDD first with RST_N (worst) | at most 8% | 0.36% |  |  | 0.86% | extracted core |
-| Settling of vrep - vref after a code step (project) | at most 350 ns |  | 312 ns | |  | extracted core |
-| READY drops during the search (project) | 0 |  | | 0 |  | extracted core |
-| RST_N released during a 4 us VCC ramp (stretch) | at most 8% |  | | | 0.86% | extracted core |
-| Array peak before the first decision, 4 us ramp (stretch) | at most 8 mA |  | | | 6.05 mA | extracted core |
-| Collector V3/V1 at 24 GHz and V2/V1 at 30 GHz (project) | at most 0.1 | 0.015 and 0.021 | | |  | extracted core |
+| Settling of vrep - vref after a code step (project) | at most 350 ns |  | 312 ns |  |  | extracted core |
+| READY drops during the search (project) | 0 |  |  | 0 |  | extracted core |
+| RST_N released during a 4 us VCC ramp (stretch) | at most 8% |  |  |  | 0.86% | extracted core |
+| Array peak before the first decision, 4 us ramp (stretch) | at most 8 mA |  |  |  | 6.05 mA | extracted core |
+| Collector V3/V1 at 24 GHz and V2/V1 at 30 GHz (project) | at most 0.1 | 0.015 and 0.021 |  |  |  | extracted core |
 | Harmonic shorts, \|Z(3f0)\| at 24 GHz and \|Z(2f0)\| at 30 GHz over Re Z(f0) (project) | at most 0.5 | 0.17 and 0.15 | 0.18 and 0.11 | 0.16 and 0.19 | 0.19 and 0.12 | extracted core |
-| Harmonic opens, \|Z(2f0)\| at 24 GHz and \|Z(3f0)\| at 30 GHz over Re Z(f0) (stretch, unmet) | at least 2.5 | 0.60 and 0.41 | 0.38 and 0.59 | 0.98 and 0.29 | 0.38 and 0.56 | extracted core |
-| Collector V2/V1 at 24 GHz and V3/V1 at 30 GHz (stretch, unmet) | at least 0.2 and 0.1 | 0.156 and 0.023 | | |  | extracted core |
-| Logic bench failures and unknown outputs | 0 | 0 and 0 | | |  | RTL |
+| Harmonic opens, \|Z(2f0)\| at 24 GHz and \|Z(3f0)\| at 30 GHz over Re Z(f0) (stretch, unmet) | at least 2.5 | 0.60 and 0.41 | 0.38 and 0.58 | 0.99 and 0.29 | 0.39 and 0.56 | extracted core |
+| Collector V2/V1 at 24 GHz and V3/V1 at 30 GHz (stretch, unmet) | at least 0.2 and 0.1 | 0.158 and 0.023 |  |  |  | extracted core |
+| Model PAE at 24 GHz, 3 dBm | at least 12% | 20.2% | 21.0% | 18.4% | 22.4% | model on the extracted core |
+| Model PAE at 30 GHz, 3 dBm | at least 12% | 30.4% | 18.7% | 33.1% | 24.1% | model on the extracted core |
+| Model OP1dB at 27 GHz | at least 6 dBm | 12.31 dBm | 11.33 dBm | 13.18 dBm | 11.57 dBm | model on the extracted core |
+| Model PAE against the transistors at 27 GHz, 3 dBm | at most 3 pp | 0.86 pp | 0.47 pp | 0.97 pp | 0.27 pp | model and extracted core |
+| Logic bench failures and unknown outputs | 0 | 0 and 0 |  |  |  | RTL |
+| Routed logic, worst setup and hold slack at the slow and fast corners, 5% derate | at least 0 ns | 23.55 ns and 0.100 ns |  |  |  | routed netlist |
+| Routed logic, violations left by the router | 0 | 0 |  |  |  | routed layout |
 
 The drawn blocks' own configurations:
 
 | Block | Row | Limit | typical | slow | fast | cold | DRC and LVS |
 |---|---|---|---|---|---|---|---|
-| pa_array | collector capacitance at 6 mA, 27 GHz | at most 250 fF | 233.1 fF | 256.1 fF | 211.7 fF | 253.7 fF | clean |
+| pa_array | collector capacitance at 6 mA, 27 GHz | at most 250 fF | 230.9 fF | 253.9 fF | 209.5 fF | 251.5 fF | clean |
 | bias_dac | worst code step, 10 mismatch samples | at most 0.5 LSB | 0.028 LSB | | | | clean |
 | bias_mirror | sense loop phase margin | at least 45 deg | 70.6 deg | 68.6 deg | 72.8 deg | 60.5 deg | clean |
 
-The planted faults are caught: a DAC fixed cell gated from the wrong line (dac_span falls to -1.65% at slow) and a base comb that shorts base to collector in the drawn array (LVS).
+The four planted faults are caught: a DAC fixed cell gated from the wrong line (dac_span falls to -1.65% at slow), an output DC block sized a tenth of its width (the model's PAE at 24 GHz falls to 1.72% at fast), a base comb that ignores the mirrored rows of the drawn array (LVS), and the trial bit cleared on the wrong comparator polarity in sar_cal (6467 failures in the logic bench).
 
 The calibration record at the slow corner, `make cal-mc CORNER=slow TEMP=85` on commit e22bc65 outside CI, gives a worst calibrated error of 7.44% (sample 3) over 30 mismatch samples, in 13 CPU minutes. At the cold corner the worst of the 30 samples in CI is 7.65%, inside the 8% row by 0.35 points; the mirrors' spread stays above its budget (signoff/pending).
 

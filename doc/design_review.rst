@@ -29,7 +29,7 @@ Review of the plan
      - serious
      - Node budget 250 fF, network derived with the array's full admittance at each corner
      - zload at every corner, pae at 24 and 30 GHz, collector capacitance of the drawn array
-     - the output network misses the harmonic target at every corner after six recorded attempts (see R10); the drawn array's collector reads 211.7 to 256.1 fF against the 250 fF budget, over it at slow and cold (pa_array configuration, full run); both stand in signoff/pending
+     - the output network misses the harmonic target at every corner after six recorded attempts (see R10); the drawn array's collector reads 209.5 to 253.9 fF against the 250 fF budget, over it at slow and cold (pa_array configuration, full run); both stand in signoff/pending
    * - R3
      - The calibration budget did not close (8.6% against 8%)
      - serious
@@ -91,19 +91,19 @@ Review of the first circuit
      - serious
      - Harmonic short on the base bus, parallel and series loads refitted with the array in place
      - zload extrema and ratios at every corner, pae V2/V1 and V3/V1 at 24 and 30 GHz
-     - not met after six recorded attempts; the kept network gives |Z(2f0)|/Re Z(f0) of 0.38 to 0.98 at 24 GHz and |Z(3f0)|/Re Z(f0) of 0.29 to 0.59 at 30 GHz, with the shorts at 0.11 to 0.19; V2/V1 at 24 GHz 0.156 and V3/V1 at 30 GHz 0.023 at typical (full run); listed in signoff/pending
+     - not met after six recorded attempts; the kept network gives |Z(2f0)|/Re Z(f0) of 0.38 to 0.99 at 24 GHz and |Z(3f0)|/Re Z(f0) of 0.29 to 0.58 at 30 GHz, with the shorts at 0.11 to 0.19; V2/V1 at 24 GHz 0.158 and V3/V1 at 30 GHz 0.023 at typical (full run); listed in signoff/pending
    * - R11
      - Stability rested on the coil model's loss below the band (Q 1.1 at 1 GHz)
      - serious
      - Coil model with Q near 15 from a few GHz to 90 GHz from a series resistor and a skin-effect branch, damping in real resistors
      - sparams at every corner, and with every coil's Q at 10 and at 25
-     - K at least 1.746 and mu at least 1.0005 at every corner; with every coil at Q 10 and at Q 25 K and mu stay above 1 (full run)
+     - K at least 1.734 and mu at least 1.0005 at every corner; with every coil at Q 10 and at Q 25 K and mu stay above 1 (full run)
    * - R12
      - No bench gave VCC a source impedance, and 1 nH made mu fall to 0.87
      - serious
      - Decoupling and damping at the block's VCC pin, port table states up to 1 nH
      - sparams with a 1 nH, 0.1 ohm VCC lead at every corner (k_min_lead, mu_min_lead)
-     - with the 1 nH, 0.1 ohm lead K at least 1.746 and mu at least 1.0035 at every corner (full run)
+     - with the 1 nH, 0.1 ohm lead K at least 1.734 and mu at least 1.0035 at every corner (full run)
    * - R13
      - The DAC row measured the DAC's own unit ratio, not the array current's reach about 6 mA
      - serious
@@ -195,7 +195,7 @@ Review of the revised plan
      - moderate
      - Every run timed and kept well under its limit, a drive of a few ns
      - full run time
-     - each RF run carries a 3 ns drive. Over its last ns PAE reads 30.93% at 30 GHz and 20.31% at 24 GHz against 30.85% and 20.11% after a 20 ns drive (full run against sim pae typical with t_drive=20n), 0.08 and 0.20 points apart, above the 0.05 points the plan assumed, because the array still heats at 3 ns; the error is small against the PAE rows' margins. The full run's CPU time is under R19
+     - each RF run carries a 3 ns drive. Over its last ns PAE reads 30.93% at 30 GHz and 20.31% at 24 GHz against 30.85% and 20.11% after a 20 ns drive (clean-clone run of e22bc65 against sim pae typical with t_drive=20n on the same circuit), 0.08 and 0.20 points apart, above the 0.05 points the plan assumed, because the array still heats at 3 ns; the error is small against the PAE rows' margins. The full run's CPU time is under R19
    * - R26
      - READY near the ramp, and an unfiltered restart
      - moderate

@@ -123,7 +123,7 @@ The calibration record at the slow corner, `make cal-mc CORNER=slow TEMP=85` on 
 
 The shortest benches were also run once outside CI at the crossings of the ranges (`signoff sim benches/crossings.toml sparams zload dac sense --corner fast_hot_low,ff_wcs_passives,ss_bcs_passives` on commit e22bc65). S21 (at least 7.61 dB), K (at least 1.77), mu (at least 1.0006), the DAC's reach (at least 34.4%) and both loop margins (at least 53.9 deg) hold there. The slow and cold crossing is the cold corner of every CI run. S11 misses its -10 dB stretch row, at -8.41 dB with ss devices and bcs passives and -9.60 dB with ff devices at 85 C and low supplies; this is listed in signoff/pending.
 
-The output network's harmonic terminations are a design target that the circuit does not meet yet. The shorts (the third harmonic at 24 GHz and the second at 30 GHz) sit at 0.11 to 0.19 times Re Z(f0), but the opens reach only 0.29 to 0.98 times Re Z(f0) against 2.5, and the collector waveform reads V2/V1 of 0.156 at 24 GHz and V3/V1 of 0.023 at 30 GHz, typical. Six recorded attempts are in the failure note on the harmonic terminations, in doc/failures. Every attempt that freed the collector cost S21 its row at the slow corner. The stage therefore runs close to class AB, with its harmonics held low, and meets every PAE row.
+The output network's harmonic terminations are a design target that the circuit does not meet yet. The shorts (the third harmonic at 24 GHz and the second at 30 GHz) sit at 0.11 to 0.19 times Re Z(f0), but the opens reach only 0.29 to 0.99 times Re Z(f0) against 2.5, and the collector waveform reads V2/V1 of 0.158 at 24 GHz and V3/V1 of 0.023 at 30 GHz, typical. Six recorded attempts are in the failure note on the harmonic terminations, in doc/failures. Every attempt that freed the collector cost S21 its row at the slow corner. The stage therefore runs close to class AB, with its harmonics held low, and meets every PAE row.
 
 The top bench's waveforms at typical are in doc/top_typical.png, drawn by tools/plot_top.py from the run of e22bc65. PAE over the last ns of the 3 ns drive reads 30.93% at 30 GHz against 30.85% after a 20 ns drive, and 20.31% at 24 GHz against 20.11% (`signoff sim signoff/iseran_pa.toml pae --corner typical --at freq=24e9,30e9 --at t_drive=20n` on the same circuit), because the array is still heating at 3 ns where it draws the most current.
 

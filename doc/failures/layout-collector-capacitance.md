@@ -17,6 +17,6 @@ Other steps went lower but weaken the array or break a rule, so none was drawn:
 - Arrays of 16 by 4 and 32 by 2 gave 37.8 and 37.1 fF in place of 39.2, with two and four times the current in each comb row and base and emitter rows two and four times as long.
 - A column pitch of 5.0 um gave 35.7 fF in place of 39.2 and passes the kit's DRC deck, which holds no HBT geometry rules beyond the emitter count. It puts each ring inside the neighbouring device's TRANS, which the NPN substrate-tie rules of the SG13G2 Layout Rules (section 6.1.3) do not allow, since the tie must enclose TRANS. We read this from the public rule text, whose layer names are stripped, so it is our reading of the rule.
 
-The same rules apply to the rows. At the single row pitch of 6.21 um the mirrored rings overlapped by 0.05 um, and each collector-side ring lay 0.25 um inside the facing device's TRANS, in every drawing up to this one. Pitches of 6.66 um between collector-facing rows and 5.76 um between base-facing rows make the rings coincide for about 0.2 fF more, and we keep them, with the planted base-comb fault rewritten for the new row positions. The drawing with these pitches reads 230.9 fF at typical, 209.5 fF at fast, 253.9 fF at slow and 251.5 fF at cold (`signoff run signoff/pa_array.toml -j 2`, run of 23 December 2026 on the uncommitted tree), with DRC, LVS and the planted fault passing.
+The same rules apply to the rows. At the single row pitch of 6.21 um the mirrored rings overlapped by 0.05 um, and each collector-side ring lay 0.25 um inside the facing device's TRANS, in every drawing up to this one. Pitches of 6.66 um between collector-facing rows and 5.76 um between base-facing rows make the rings coincide for about 0.2 fF more, and we keep them, with the planted base-comb fault rewritten for the new row positions. The drawing with these pitches reads 230.9 fF at typical, 209.5 fF at fast, 253.9 fF at slow and 251.5 fF at cold (`signoff run signoff/pa_array.toml` in the clean-clone `.ci/run` of b358355), with DRC, LVS and the planted fault passing.
 
 What remains is 18 fF inside the cells and about 21 fF between them, most of it in the 56 gaps of 3.95 um between collector strips, whose length the shared rings fix. The slow corner stays 3.9 fF over and the cold corner 1.5 fF over, so the row stays unmet until the budget or the network that sets it is revisited.

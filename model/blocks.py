@@ -55,6 +55,18 @@ def read_blocks(path):
     return blocks_from(read_json(path), str(path))
 
 
+def keyed_by_code(raw, name, keys, where):
+    """The records of one list, each a code and the numbers named in keys, by code."""
+    table = {}
+    for k, record in enumerate(listed(raw, name, where)):
+        here = f"{where} {name}[{k}]"
+        code = code_of(record, here)
+        if code in table:
+            raise ModelError(f"{here}: code {code} is given twice")
+        table[code] = {key: number(record, key, here) for key in keys}
+    return table
+
+
 def blocks_from(raw, where="block runs"):
     """Check block runs as read from JSON, and key their tables by code."""
     if not isinstance(raw, dict):
@@ -87,24 +99,12 @@ def blocks_from(raw, where="block runs"):
         raise ModelError(f"{where}: the small-signal gain is given at fewer than three codes")
     blocks["small_signal"] = gains
 
-    quiescent = {}
-    for k, record in enumerate(listed(raw, "quiescent", where)):
-        here = f"{where} quiescent[{k}]"
-        code = code_of(record, here)
-        if code in quiescent:
-            raise ModelError(f"{here}: code {code} is given twice")
-        quiescent[code] = {key: number(record, key, here) for key in QUIESCENT_KEYS}
+    quiescent = keyed_by_code(raw, "quiescent", QUIESCENT_KEYS, where)
     if sorted(quiescent) != list(range(CODES)):
         raise ModelError(f"{where}: the quiescent currents do not cover codes 0 to {CODES - 1}")
     blocks["quiescent"] = quiescent
 
-    search = {}
-    for k, record in enumerate(listed(raw, "search", where)):
-        here = f"{where} search[{k}]"
-        code = code_of(record, here)
-        if code in search:
-            raise ModelError(f"{here}: code {code} is given twice")
-        search[code] = {key: number(record, key, here) for key in SEARCH_KEYS}
+    search = keyed_by_code(raw, "search", SEARCH_KEYS, where)
     if min(search) != 0 or max(search) != CODES - 1 or len(search) < 3:
         raise ModelError(f"{where}: the search-state points must include codes 0 and {CODES - 1} and one between")
     blocks["search"] = search

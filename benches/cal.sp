@@ -10,14 +10,17 @@ iseran-pa calibration bench: power-up and self-calibration, no drive
 * later, so the logic must wait for READY with the search armed.
 * Sequence 6: VDD and IREF first, then a 20 us VCC ramp with RST_N low until
 * VCC is in range, for the array current while the bias has no headroom.
+* Sequence 0 also runs at other clock rates (f_clk), the search taking about
+* 90 clocks; the others run at 20 MHz.
 .param sequence=0
+.param f_clk=20e6
 .param t_ramp=0.5u
 .param t_ramp_vcc={sequence == 4 ? 4u : sequence == 6 ? 20u : t_ramp}
 .param t_vcc={sequence == 2 ? 1u : sequence == 5 ? 2u : sequence == 6 ? 0.5u : 0}
 .param t_vdd={sequence == 1 ? 1u : 0}
 .param t_iref={sequence == 3 ? 2u : 0.2u}
 .param t_reset={sequence == 0 ? 0.7u : sequence == 3 ? 1u : sequence == 4 ? 0.6u : sequence == 5 ? 0.5u : sequence == 6 ? 21u : 2u}
-.param t_stop={sequence == 0 ? 6u : sequence == 3 ? 7.5u : sequence == 4 ? 8.3u : sequence == 5 ? 7.7u : sequence == 6 ? 26.3u : 7.3u}
+.param t_stop={sequence == 0 ? t_reset + 96/f_clk + 0.5u : sequence == 3 ? 7.5u : sequence == 4 ? 8.3u : sequence == 5 ? 7.7u : sequence == 6 ? 26.3u : 7.3u}
 .csparam t_stop_s={t_stop}
 .include benches/include/host.sp
 

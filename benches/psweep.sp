@@ -1,5 +1,11 @@
 psweep: drive sweep of the RF path at 27 GHz
 .param freq=27e9
+.param levels=3
+.param pin_first_dbm=0
+.param pin_step_db=3
+.csparam drive_levels={levels}
+.csparam drive_first={pin_first_dbm}
+.csparam drive_step={pin_step_db}
 .include circuit/iseran_pa.sp
 
 * SUPPLIES
@@ -29,10 +35,11 @@ let gain_small_db = db(2*v(rfout))
 set gain_small_db = "$&gain_small_db"
 
 * DRIVE
-* Three levels at 0, 3 and 6 dBm, which bracket the peak PAE and the 1 dB
-* point, each 3 ns long and read over the last whole periods in 1 ns, as in
-* the pae bench. The vectors that the levels share live in the const
-* plot, so each transient can be dropped after it is read.
+* By default three levels at 0, 3 and 6 dBm, which bracket the peak PAE and
+* the 1 dB point; the integrators' sweep sets more. Each level is 3 ns long
+* and read over the last whole periods in 1 ns, as in the pae bench. The
+* vectors that the levels share live in the const plot, so each transient
+* can be dropped after it is read.
 setplot const
 let f0 = $f0
 let period = 1/f0
@@ -40,8 +47,8 @@ let tstep = period/50
 let tstop = 3e-9
 let window = floor(1e-9*f0 + 0.5)*period
 let tstart = tstop - window
-let levels = 3
-let pin_dbm = vector(levels)*3
+let levels = drive_levels
+let pin_dbm = drive_first + vector(levels)*drive_step
 let pout_dbm = vector(levels)*0
 let gain_db = vector(levels)*0
 let pae = vector(levels)*0
@@ -75,6 +82,11 @@ while level lt levels
   let pout_dbm[level] = 10*log10(pout/1e-3)
   let gain_db[level] = pout_dbm[level] - pin_dbm[level]
   let pae[level] = 100*(pout - pin)/(-isupply*vsupply - ilogic*vlogic)
+  let pin_level = pin_dbm[level]
+  let pout_level = pout_dbm[level]
+  let gain_level = gain_db[level]
+  let pae_level = pae[level]
+  echo "drive_level pin_dbm=$&pin_level pout_dbm=$&pout_level gain_db=$&gain_level pae_pct=$&pae_level"
   destroy
   setplot const
   let level = level + 1

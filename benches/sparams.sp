@@ -110,6 +110,16 @@ foreach case 0 1 2 3
     let mu_inband_ghz = real(frequency[inband])/1e9
     print s21_27g_db s11_max_db s22_27g_db k_min mu_min mu_min_ghz
     print mu_inband_min mu_inband_ghz mu_source_min
+
+    * INTERIOR MINIMUM
+.include benches/include/interior_min.sp
+    if interior_found eq 1
+      let mu_interior_min = interior_min
+      let mu_interior_ghz = interior_ghz
+      print mu_interior_min mu_interior_ghz
+    else
+      echo "note: mu has no minimum inside the sweep, only at its ends"
+    end
     wrdata mu.txt edwards rollett s21db s11db
   end
 end

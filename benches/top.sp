@@ -9,6 +9,7 @@ iseran-pa top bench: power-up, self-calibration, then 27 GHz at 3 dBm
 .param t_vdd=0
 .param t_iref=0.2u
 .param t_reset=0.7u
+.param f_clk=20e6
 .param t_rf=6.2u
 .param t_drive=3n
 .param vrf_peak={sqrt(8*50*1e-3*pwr(10,pavail_dbm/10))}

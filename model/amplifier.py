@@ -10,6 +10,20 @@ from .stage import Stage, dbm, watts
 FITTED = ("psat_dbm", "smoothness", "expansion", "growth_ma", "growth_exponent")
 
 
+def idle_logic_w(blocks):
+    """VDD's idle power, from the drive runs' transients at the held code.
+
+    An operating point leaves the comparator's and level shifters' latches
+    mid-state and reads tens of uA at some codes, so the held points' VDD
+    current is not used. The drive runs hold PD high and the comparator
+    clock low, as after DONE, and VDD's draw does not move with the drive.
+    """
+    currents = sorted(point["ilogic_ua"] for point in blocks["drive"] if point["role"] == "fit")
+    if not currents:
+        raise ModelError("no drive run gives VDD's idle current")
+    return 1e-6 * currents[len(currents) // 2] * blocks["vdd_v"]
+
+
 class Amplifier:
     """The model of one corner, from its block runs and its fitted stages.
 
@@ -27,6 +41,7 @@ class Amplifier:
         self.held_code = blocks["held_code"]
         self.grid_hz = np.array(GRID_HZ)
         self.quiescent = blocks["quiescent"]
+        self.logic_w = idle_logic_w(blocks)
         self.array_ma = np.array([self.quiescent[code]["iarray_ma"] for code in range(CODES)])
         if np.any(np.diff(self.array_ma) <= 0):
             raise ModelError("the array current does not rise with the code")
@@ -87,7 +102,7 @@ class Amplifier:
             array_a=1e-3 * quiescent["iarray_ma"],
             supply_a=1e-3 * quiescent["isupply_ma"],
             vcc_v=self.vcc_v,
-            logic_w=1e-6 * quiescent["ilogic_ua"] * self.vdd_v,
+            logic_w=self.logic_w,
             saturation_w=float(watts(fitted["psat_dbm"])),
             smoothness=fitted["smoothness"],
             expansion=fitted["expansion"],

@@ -11,6 +11,7 @@ GRID_HZ = [24e9 + 0.5e9 * k for k in range(13)]
 ROLES = ("fit", "check")
 
 DRIVE_KEYS = ("freq_hz", "pin_dbm", "pout_dbm", "gain_db", "pdc_mw", "pae_pct")
+FIT_KEYS = DRIVE_KEYS + ("ilogic_ua",)
 QUIESCENT_KEYS = ("iarray_ma", "isupply_ma", "ilogic_ua")
 SEARCH_KEYS = ("iarray_ma", "vrep_v", "vref_v")
 STAGE_KEYS = ("freq_hz", "psat_dbm", "smoothness", "expansion", "growth_ma", "growth_exponent")
@@ -112,10 +113,11 @@ def blocks_from(raw, where="block runs"):
     drive = []
     for k, record in enumerate(listed(raw, "drive", where)):
         here = f"{where} drive[{k}]"
-        point = {key: number(record, key, here) for key in DRIVE_KEYS}
-        point["role"] = record.get("role")
-        if point["role"] not in ROLES:
-            raise ModelError(f"{here}: role {point['role']!r} is neither fit nor check")
+        role = record.get("role") if isinstance(record, dict) else None
+        if role not in ROLES:
+            raise ModelError(f"{here}: role {role!r} is neither fit nor check")
+        point = {key: number(record, key, here) for key in (FIT_KEYS if role == "fit" else DRIVE_KEYS)}
+        point["role"] = role
         drive.append(point)
     if not any(point["role"] == "check" for point in drive):
         raise ModelError(f"{where}: no check point among the drive points")

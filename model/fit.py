@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from .amplifier import FITTED, Amplifier
+from .amplifier import FITTED, Amplifier, idle_logic_w
 from .errors import ModelError
 from .stage import Stage, dbm, watts
 
@@ -164,7 +164,7 @@ def fit_blocks(blocks):
         givens[freq_hz] = Stage(
             small_signal_gain=10.0 ** (small_signal.small_signal_gain_db(freq_hz) / 10.0),
             array_a=1e-3 * held["iarray_ma"], supply_a=1e-3 * held["isupply_ma"],
-            vcc_v=blocks["vcc_v"], logic_w=1e-6 * held["ilogic_ua"] * blocks["vdd_v"],
+            vcc_v=blocks["vcc_v"], logic_w=idle_logic_w(blocks),
             saturation_w=1.0, smoothness=1.0, expansion=0.0, growth_a=0.0, growth_exponent=1.0)
     fitted, at_bounds = fit_stages(givens, {f: [p for p in fit_points if p["freq_hz"] == f] for f in frequencies})
     stages = [{"freq_hz": f, **{name: fitted[f][name] for name in FITTED}} for f in frequencies]

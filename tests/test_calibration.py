@@ -82,6 +82,7 @@ class Calibration(unittest.TestCase):
         quiescent = (BASE_A + PER_CODE_A * 16.5) * (1 + PD_SHIFT)
         self.assertAlmostEqual(figures["iq_ma"], 1e3 * quiescent, places=6)
         self.assertAlmostEqual(figures["iq_error_pct"], 100 * abs(quiescent / 6e-3 - 1), places=4)
+        self.assertAlmostEqual(figures["iq_signed_error_pct"], 100 * (quiescent / 6e-3 - 1), places=4)
         self.assertAlmostEqual(figures["iq_pretrim_error_pct"], 100 * ((BASE_A + PER_CODE_A * 16) / 6e-3 - 1), places=4)
         self.assertAlmostEqual(figures["pd_shift_pct"], 100 * PD_SHIFT, places=3)
         self.assertAlmostEqual(figures["threshold_pct"], 0.0, places=3)
@@ -99,6 +100,14 @@ class Calibration(unittest.TestCase):
         figures, _ = calibration.analyse(wave, t_stop=5e-6)
         self.assertEqual(held, 9)
         self.assertGreater(figures["iq_error_pct"], 0)
+        self.assertLess(figures["iq_signed_error_pct"], 0)
+        self.assertAlmostEqual(figures["iq_signed_error_pct"], -figures["iq_error_pct"], places=9)
+
+    def test_error_above_target_keeps_its_sign(self):
+        wave, _ = synthetic(16.67, threshold_error=0.03)
+        figures, _ = calibration.analyse(wave, t_stop=5e-6)
+        self.assertGreater(figures["iq_signed_error_pct"], 0)
+        self.assertAlmostEqual(figures["iq_signed_error_pct"], figures["iq_error_pct"], places=9)
 
     def test_edges_before_the_reset_release_are_ignored(self):
         wave, held = synthetic(20.3, glitch=True)
@@ -148,6 +157,7 @@ class Settling(unittest.TestCase):
         self.assertAlmostEqual(figures["settle_ns"], 1e9 * max(times), delta=0.3)
         self.assertAlmostEqual(figures["settle_error_mv"], 1e3 * max(errors), delta=0.02 * 1e3 * max(errors))
         self.assertAlmostEqual(figures["wait_ns"], 398, delta=0.3)
+        self.assertAlmostEqual(figures["wait_over_settle"], 398 / (1e9 * max(times)), delta=0.01)
         return times, errors
 
     def test_first_step_slowest(self):

@@ -46,6 +46,24 @@ class Op1dbInterpolation(KnownDeck):
         self.assertEqual(self.figure("never_found"), 0.0)
 
 
+class InteriorMinimum(KnownDeck):
+    deck = "tests/cases/interior_min_known.sp"
+
+    def test_deck_runs_clean(self):
+        self.check_clean()
+
+    def test_least_dip_late_in_the_sweep(self):
+        self.assertAlmostEqual(self.figure("later_min"), 1.05, places=9)
+        self.assertAlmostEqual(self.figure("later_ghz"), 7.0, places=9)
+
+    def test_least_dip_early_in_the_sweep(self):
+        self.assertAlmostEqual(self.figure("earlier_min"), 1.05, places=9)
+        self.assertAlmostEqual(self.figure("earlier_ghz"), 4.0, places=9)
+
+    def test_edges_alone_give_nothing(self):
+        self.assertEqual(self.figure("monotonic_found"), 0.0)
+
+
 class LoopMargin(KnownDeck):
     # 500/((1 + jf/f1)(1 + jf/f2)) crosses 0 dB at 455.09 kHz with 65.656 deg
     # of margin, by bisection on the same expression

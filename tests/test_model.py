@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 import model  # noqa: E402
 from model import ModelError, rapp, records  # noqa: E402
+from model.amplifier import idle_logic_w  # noqa: E402
 from model.bias import Calibration, worst  # noqa: E402
 from model.blocks import GRID_HZ  # noqa: E402
 from model.fit import fit_blocks, fit_stages, summary  # noqa: E402
@@ -41,7 +42,8 @@ def drive_points(known, freq_hz, levels, gain_db=9.0, role="fit"):
         pdc = float(truth.pdc_w(watts(pin_dbm)))
         points.append({"freq_hz": freq_hz, "pin_dbm": pin_dbm, "pout_dbm": float(dbm(pout)),
                        "gain_db": float(dbm(pout)) - pin_dbm, "pdc_mw": 1e3 * pdc,
-                       "pae_pct": float(pae_pct(pout, watts(pin_dbm), pdc)), "role": role})
+                       "pae_pct": float(pae_pct(pout, watts(pin_dbm), pdc)), "role": role,
+                       **({"ilogic_ua": 0.0} if role == "fit" else {})})
     return points
 
 
@@ -204,6 +206,23 @@ class Fit(unittest.TestCase):
         self.assertLess(fit["summary"]["pout_max_db"], 0.01)
         self.assertEqual(len(fit["checks"]), 1)
         self.assertLess(fit["checks"][0]["error_pp"], 0.1)
+
+
+class IdleLogic(unittest.TestCase):
+    def test_taken_from_the_drive_transients_not_the_held_points(self):
+        blocks = synthetic_blocks()
+        for point in blocks["quiescent"]:
+            point["ilogic_ua"] = 29.0
+        fits = [point for point in blocks["drive"] if point["role"] == "fit"]
+        for k, point in enumerate(fits):
+            point["ilogic_ua"] = 0.05 if k % 3 else 0.4
+        self.assertAlmostEqual(idle_logic_w(blocks), 0.05e-6 * 1.2, places=15)
+
+    def test_no_drive_run_fails(self):
+        blocks = synthetic_blocks()
+        blocks["drive"] = [point for point in blocks["drive"] if point["role"] == "check"]
+        with self.assertRaises(ModelError):
+            idle_logic_w(blocks)
 
 
 class Bias(unittest.TestCase):

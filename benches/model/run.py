@@ -76,13 +76,24 @@ def finish(run):
 
 
 def simulate_all(decks, folder):
-    """Run the decks side by side, one ngspice thread each; returns their
-    outputs and CPU seconds by name. A failure stops the others."""
-    started = []
+    """Run the decks side by side, one ngspice thread each, at most JOBS at
+    a time when JOBS is set; returns their outputs and CPU seconds by name.
+    A failure stops the others."""
+    text = os.environ.get("JOBS") or str(len(decks))
+    if not text.isdigit() or int(text) < 1:
+        raise BenchError(f"JOBS={text} is not a core count")
+    jobs = int(text)
+    started, results = [], {}
     try:
         for name, text in decks:
+            running = [run for run in started if run["name"] not in results]
+            if len(running) >= jobs:
+                results[running[0]["name"]] = finish(running[0])
             started.append(start(name, text, folder))
-        return {run["name"]: finish(run) for run in started}
+        for run in started:
+            if run["name"] not in results:
+                results[run["name"]] = finish(run)
+        return results
     finally:
         for run in started:
             if run["process"].returncode is None:

@@ -79,6 +79,7 @@ def analyse(wave, t_stop):
         "code": held,
         "iq_ma": 1e3 * quiescent,
         "iq_error_pct": 100 * abs(quiescent / TARGET_A - 1),
+        "iq_signed_error_pct": 100 * (quiescent / TARGET_A - 1),
         "iq_pretrim_error_pct": 100 * (currents[0] / TARGET_A - 1),
         "replica_vce_v": value_at(t, wave["replica_collector"], samples[-1]),
         "t_done_us": 1e6 * t_done,
@@ -138,9 +139,12 @@ def settling(wave, edges):
             raise MeasureError(f"vrep - vref is not settling ahead of the decision at {edge:g} s")
         else:
             errors.append(abs(later * later / (earlier - later)))
+    # A step that stays inside the band from the start counts as one
+    # nanosecond, so that the ratio stays finite.
     return {
         "settle_ns": 1e9 * max(times),
         "wait_ns": 1e9 * min(waits),
+        "wait_over_settle": min(waits) / max(max(times), 1e-9),
         "settle_error_mv": 1e3 * max(errors),
     }
 

@@ -11,3 +11,9 @@ Fixes:
 - `make layout` merges the extraction's parallel MOS elements into one instance with m and drops the shorted dummies (tools/merge_parallel.py). The models configuration simulates that netlist through signoff's `extracted` key. The dac bench reads 36.206% at typical and the pae bench 28.336% at slow on either netlist. A pae run on the merged netlist takes about 1 CPU minute.
 - The configuration puts a 1 Tohm shunt on every node (rshunt), which brought the fast operating point back with the same figure as the schematic (33.32%).
 - The sense bench no longer reads the replica current. It keeps the loop margins, the VSD figures, the power-down shift and the feed resistance. The threshold interpolation that gave the mirrors' mismatch term went with it and has no replacement yet (signoff/pending).
+
+## The merge collapsed the mismatch draws
+
+The kit draws its 3 nm W and L errors once for each instance, whatever its m, and scales only the threshold and mobility draws with 1/sqrt(m). The merge above turned 180 separate sense elements into one m=180 instance, the copy into m=6 and the IREF diode and its copy into m=28 each, so the mismatch runs again carried the full length error of a single element. Cold corner, DC decks, sigma of the calibrated current, merged against unmerged: sense against copy 0.90% against 0.47%, IREF mirror 0.43% against 0.32%.
+
+Fix: the merge is gone. The models configuration simulates signoff's own extraction, in which every drawn device is one instance with its own draw, and the DAC and the mirror were redrawn as compact blocks of few multi-finger devices, so that this netlist is fast enough to carry every bench (see the bias-layout notes).

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed three times: before the first circuit, on the first circuit as it ran at every corner, and on the revised plan. A fourth, smaller review of the calibration was held while the first circuit was built. This table keeps each finding with its failing case, the fix we adopted and the run that covers it, with its result.
+The plan was reviewed three times: before the first circuit, on the first circuit as it ran at every corner, and on the revised plan. The built specification was reviewed once more, at commit 7063dc8. This table keeps each finding with its failing case, the fix we adopted and the run that covers it, with its result.
 
 Each result names its run. ``sim BENCH CORNER`` is ``signoff sim signoff/iseran_pa.toml BENCH --corner CORNER``, and "full run" is the ``signoff run`` of every configuration whose commit the README's results table names. The full run simulates the drawn pa_array, bias_dac and bias_mirror from their extraction and every other block from its schematic.
 
@@ -91,7 +91,7 @@ Review of the first circuit
      - serious
      - Harmonic short on the base bus, parallel and series loads refitted with the array in place
      - zload extrema and ratios at every corner, pae V2/V1 and V3/V1 at 24 and 30 GHz
-     - not met after six recorded attempts; the kept network gives |Z(2f0)|/Re Z(f0) of 0.38 to 0.99 at 24 GHz and |Z(3f0)|/Re Z(f0) of 0.29 to 0.58 at 30 GHz, with the shorts at 0.11 to 0.19; V2/V1 at 24 GHz 0.158 and V3/V1 at 30 GHz 0.023 at typical (full run); listed in signoff/pending
+     - not met after six recorded attempts; the kept network gives \|Z(2f0)\|/Re Z(f0) of 0.38 to 0.99 at 24 GHz and \|Z(3f0)\|/Re Z(f0) of 0.29 to 0.58 at 30 GHz, with the shorts at 0.11 to 0.19; V2/V1 at 24 GHz 0.158 and V3/V1 at 30 GHz 0.023 at typical (full run); listed in signoff/pending
    * - R11
      - Stability rested on the coil model's loss below the band (Q 1.1 at 1 GHz)
      - serious
@@ -208,10 +208,11 @@ Review of the revised plan
      - Cause found and bounded
      - startup with a 20 us VCC ramp printing the array's peak current
      - cause found (the IREF diode and its cascode need about 1 V of VCC, below which the cells turned fully on); the array's peak before the first decision is 6.05 mA with a 4 us ramp at cold (full run)
-Review of the calibration
--------------------------
 
-A smaller review of the calibration was held while the first circuit was built. Its cases carry numbers of their own.
+Cases found while building the calibration
+------------------------------------------
+
+Three cases were found while the first circuit was built, outside the reviews. They carry numbers of their own.
 
 .. list-table::
    :header-rows: 1

@@ -899,8 +899,10 @@ def operating_table(sheet):
         ("Frequency", "24", "27", "30", "GHz", ""),
         ("Available input power", "", "3", "", "dBm", "from a 50 ohm source, the operating point"),
         ("Load", "", "50", "", "ohm", "antenna, AC coupled"),
-        ("IREF", "", "50", "", "uA", "drawn out of the pin by the host"),
-        ("CLK", "", "20", "", "MHz", "calibration clock, VDD logic"),
+        ("IREF", "", "50", "", "uA", "drawn out of the pin by the host; the held array current scales with it "
+         "(twice IREF gives about twice 6 mA), so its accuracy adds to the calibration error"),
+        ("CLK", "10", "20", "20", "MHz", "calibration clock, VDD logic; rows clock_range_error and "
+         "clock_range_wait run both ends at the slow corner"),
         ("VCC supply lead", "", "", "1", "nH", "the block carries its own decoupling and damping"),
     ]
     lines = ["| Parameter | Least | Typical | Greatest | Unit | Notes |", "|---|---|---|---|---|---|"]

@@ -46,8 +46,8 @@ The drawn blocks are in doc/layout_pa_array.png, doc/layout_bias_mirror.png and 
 | VCC | supply | 1.2 to 1.4 V | collector, bias, DAC, amplifiers, level shifters. Specified for a supply lead of up to 1 nH; the block carries its own decoupling and damping at the pin |
 | VDD | supply | 1.08 to 1.32 V | comparator and logic |
 | VSS | ground | 0 V | |
-| IREF | in | current | 50 uA drawn out of the pin by the host |
-| CLK | in | VDD logic | 20 MHz calibration clock |
+| IREF | in | current | 50 uA drawn out of the pin by the host. The held array current scales with it (twice IREF sets about 12 mA, and nothing flags it), so IREF's accuracy adds directly to the calibration error |
+| CLK | in | VDD logic | calibration clock, 10 to 20 MHz (20 MHz nominal). The decision wait is 14 clocks, which at 20 MHz is over twice the slowest settling at the slow corner |
 | RST_N | in | VDD logic | low holds code 16; the search starts on release. RST_N must stay low until VCC and VDD are in range and IREF has settled |
 | DONE | out | VDD logic | high once the code is held |
 
@@ -139,6 +139,8 @@ Run the main job, a drive sweep at 27 GHz on the default kit:
 
     make pae FREQ=27e9 VCC=1.3
 
+It prints Pin, Pout, gain and PAE at eight drive levels from -3 to 7.5 dBm and the OP1dB, and judges no row.
+
 Pass the tests (the layout, the unit tests and `signoff run` on every configuration):
 
     make test
@@ -147,11 +149,14 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws and extracts the core into build/ |
-| `make sparams CORNER=slow` | S-parameters, K and mu, and a Touchstone file |
-| `make cal-mc` | calibration over 30 fixed-seed mismatch samples, at the cold corner and VCC 1.2 V unless CORNER, VCC and TEMP say otherwise |
+| `make layout` | draws the core into build/layout |
+| `make sparams CORNER=slow` | S-parameters, K and mu from 1 to 90 GHz, and a Touchstone file |
+| `make pae` | the drive sweep at FREQ (24e9 to 30e9, default 27e9) |
+| `make cal-mc` | calibration over 30 fixed-seed mismatch samples (SAMPLES, SEED), at the cold corner unless CORNER says otherwise, with a table of each sample's error and the worst, mean and sigma |
 | `make model-check CORNER=fast` | the model bench at one corner, with the model's and the transistors' PAE at 27 GHz and 3 dBm side by side |
 | `make model-sweep`, `make model-mismatch` | the model's records in doc/records: Pout, gain and PAE over drive from 24 to 30 GHz in 0.5 GHz steps, and the held current over 10,000 mismatch draws (CORNER, DRAWS and SEED may be given) |
 | `make datasheet` | doc/datasheet.md and its curves from the sign-off run in build/signoff, running what that run lacks |
 | `make logic` | the logic's self-checking bench in Icarus |
 | `make flow` | sar_cal through the OpenROAD flow, timed at the slow and fast corners |
+
+Every target takes JOBS, the number of cores its simulations may use (default 2). The runs take the corner's own supplies and temperature unless VCC, VDD or TEMP is given, and these must lie in the specification's ranges. Each target checks its parameters before it draws or simulates anything and stops with a one-line error on a value that is not a number, lies outside its range, names no corner, or that the target does not take (for example FREQ for `make sparams`, whose sweep is fixed), and on a PDK_ROOT without the kit. Records go to build/records under a name made of the target and its parameters, so `make pae FREQ=24e9` leaves the 27 GHz record in place. A run that fails is kept as NAME.failed beside the earlier record, which stays as it was.

@@ -39,7 +39,8 @@ flow:
 	bash flow/run.sh
 
 # DRAWN CORE
-# The blocks share build/layout/gen, so they are drawn one after another.
+# The blocks share build/layout/gen, so they are drawn one after another, and
+# the core's floorplan places them last.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BLOCKS  := pa_array bias_dac bias_mirror
 
@@ -50,6 +51,9 @@ layout:
 	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$block.tcl < /dev/null > build/layout/$$block.log 2>&1; \
 	  test -s build/layout/$$block.gds || { tail -20 build/layout/$$block.log; exit 1; }; \
 	done
+	rm -f build/layout/core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/core.log 2>&1
+	test -s build/layout/core.gds || { tail -20 build/layout/core.log; exit 1; }
 
 # The integrator runs draw the core once, and again when a source changes
 DRAWN := $(BLOCKS:%=build/layout/%.gds)

@@ -1,45 +1,24 @@
-.subckt bias_dac vcc vss iref vgref out d0 d1 d2 d3 d4 half
-
-* REFERENCE DIODE
-* The diode, the cell line's copy and diode, and every cell are built from one
-* 10u/2u element, so the unit-to-IREF ratio holds over process and
-* temperature. The diode's drain sits one cascode VSG above ground and its
-* copy in the mirror uses the same cascode, so both see the same VSD.
-xpin iref vgref vss rppd w=1u l=1.65u ; 500 ohm pin isolation
-xdiode0 diodedrain vgref vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 28 elements, 560 um2 against the copy in the mirror
-xdiode1 diodedrain vgref vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xdiode2 diodedrain vgref vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xdiode3 diodedrain vgref vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xdiode4 diodedrain vgref vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xdiode5 diodedrain vgref vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xdiode6 diodedrain vgref vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xdiode7 diodedrain vgref vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xdiode8 diodedrain vgref vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xdiode9 diodedrain vgref vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xdiode10 diodedrain vgref vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xdiode11 diodedrain vgref vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xdiode12 diodedrain vgref vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xdiode13 diodedrain vgref vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xdiodecascode vgref vss diodedrain diodedrain sg13_hv_pmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u ; gate at ground, sets the VSD
+.subckt bias_dac vcc vss vgref out d0 d1 d2 d3 d4 half
 
 * CELL LINE
 * The cells hang on a gate line of their own, held by a diode at three times
 * IREF. A code step dumps a cell's gate charge on this line, and its diode
 * takes it back in a few tens of ns, while vgref and the reference branch stay
 * clear of the step.
-* The copy has the diode's cascode, so that while VCC is too low for the
-* diode's stack and the host pulls vgref down, it starves with the diode and
-* the cells cannot run ahead of IREF.
-xlinecopy copydrain vgref vcc vcc sg13_hv_pmos w=10u l=2u m=86 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 154 uA, two more than three diodes to make up the cells' lower VSD
-xlinecopycascode linefeed vss copydrain copydrain sg13_hv_pmos w=120u l=1u as=40.8p ad=40.8p ps=240.68u pd=240.68u ; three diode cascodes
-xlinesinkdiode linefeed linefeed vss vss sg13_hv_nmos w=10u l=2u m=24 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; wide, low VDSsat at the cell line
-xlinesink vgcell linefeed vss vss sg13_hv_nmos w=10u l=2u m=24 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 150 uA out of the cell line
+* The copy and its cascode are twins of the IREF diode's, so that while VCC
+* is too low for the diode's stack and the host pulls vgref down, it starves
+* with the diode and the cells cannot run ahead of IREF. The NMOS mirror
+* multiplies by three.
+xlinecopy copydrain vgref vcc vcc sg13_hv_pmos w=10u l=2u m=28 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 50 uA, a third of the elements that a copy at 150 uA would need
+xlinecopycascode linefeed vss copydrain copydrain sg13_hv_pmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xlinesinkdiode linefeed linefeed vss vss sg13_hv_nmos w=20u l=2u m=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; one third of the sink
+xlinesink vgcell linefeed vss vss sg13_hv_nmos w=20u l=2u m=12 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; 150 uA out of the cell line, wide for a low VDSsat, 20 um fingers to halve their count
 xline vgcell vgcell vcc vcc sg13_hv_pmos w=10u l=2u m=28 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 28 elements, 5.4 uA each, no cascode so it converges
 
 * FIXED CELL
 * Sized from the array current's reach at every corner, so that 6 mA sits
 * near mid-code whatever beta, feed drops and heating do to the ratio.
-xfixed out vgcell vcc vcc sg13_hv_pmos w=10u l=2u m=92 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 23 units
+xfixed out vgcell vcc vcc sg13_hv_pmos w=10u l=2u m=96 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 24 units, one more for the 2% that the cells lose to their lower VSD
 
 * BIT 0
 xinvp0 db0 d0 vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum inverter

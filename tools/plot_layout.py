@@ -5,6 +5,7 @@ build/layout/<block>.gds (make layout first). Run it with $PYTHON_EXE, whose
 Python has the klayout module.
 """
 
+import math
 import os
 import sys
 
@@ -32,6 +33,16 @@ LAYERS = [
 ]
 
 
+def scale_length(width):
+    """Largest of 1, 2 and 5 times a power of ten that is at most a fifth of width."""
+    target = width / 5
+    power = 10 ** math.floor(math.log10(target))
+    for step in (5, 2, 1):
+        if step * power <= target:
+            return step * power
+    return power
+
+
 def plot(block, gds, png):
     layout = db.Layout()
     layout.read(gds)
@@ -46,6 +57,19 @@ def plot(block, gds, png):
     text = generator.text(words, layout.dbu, height)
     text.move(int(bbox.left / layout.dbu), int((bbox.top + height) / layout.dbu))
     top.shapes(layout.layer(TITLE[0], TITLE[1])).insert(text)
+
+    # SCALE BAR
+    # A round length near a fifth of the width, below the drawing at the left.
+    length = scale_length(bbox.width())
+    thick = height / 3
+    left = bbox.left
+    bottom = bbox.bottom - 2 * height
+    bar = db.DBox(left, bottom, left + length, bottom + thick)
+    shapes = top.shapes(layout.layer(TITLE[0], TITLE[1]))
+    shapes.insert(bar)
+    label = generator.text(f"{length:g} um", layout.dbu, height)
+    label.move(int((left + length + height / 2) / layout.dbu), int((bottom - height / 4) / layout.dbu))
+    shapes.insert(label)
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")

@@ -1,12 +1,15 @@
 bias_dac differential nonlinearity of the drawn DAC
 
 * SUPPLY, REFERENCE AND LOAD
-* The output is held near the reference group's VBE. IREF is drawn out of the
-* pin as the host does.
+* The IREF diode and its cascode stand for the mirror's, and IREF is drawn
+* out of them as the host does. The output is held near the reference
+* group's VBE.
 vsupply supply 0 {vcc}
-iiref iref 0 dc 50u
+xdiode diodedrain vgref supply supply sg13_hv_pmos w=10u l=2u m=28 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xcascode vgref 0 diodedrain diodedrain sg13_hv_pmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+iiref vgref 0 dc 50u
 vload load 0 0.8
-xdac supply 0 iref vgref load d0 d1 d2 d3 d4 half bias_dac
+xdac supply 0 vgref load d0 d1 d2 d3 d4 half bias_dac
 
 * CODE
 * The code is swept as a voltage and split into bits. Inputs come from the

@@ -16,4 +16,4 @@ Fixes:
 
 The kit draws its 3 nm W and L errors once for each instance, whatever its m, and scales only the threshold and mobility draws with 1/sqrt(m). The merge above turned 180 separate sense elements into one m=180 instance, the copy into m=6 and the IREF diode and its copy into m=28 each, so the mismatch runs again carried the full length error of a single element. Cold corner, DC decks, sigma of the calibrated current, merged against unmerged: sense against copy 0.90% against 0.47%, IREF mirror 0.43% against 0.32%.
 
-Fix: the merge is gone. The models configuration simulates signoff's own extraction, in which every drawn device is one instance with its own draw, and the DAC and the mirror were redrawn as compact blocks of few multi-finger devices, so that this netlist is fast enough to carry every bench (see the bias-layout notes).
+Fix: the merge is gone. The models configuration simulates signoff's own extraction, in which every drawn device is one instance with its own draw. Magic extracts each finger of a multi-finger device as a device of its own, so the compact DAC still carries about 330 MOS instances (570 before); the benches' run times with it are in the README's results.

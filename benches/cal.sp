@@ -32,10 +32,10 @@ rload rfout 0 50
 xdut rfin rfout vcc vdd 0 iref clk rst_n done iseran_pa
 
 .control
-* The search moves nothing faster than a clock edge, so the default reltol
-* holds the figures of a reltol of 1e-4 (0.86% either way, cold corner) in
-* a third of the time.
-option method=gear reltol=1e-3 abstol=1e-10 chgtol=1e-13
+* At reltol 1e-3 the comparator's decisions are loose by a few mV at the
+* slow corner (a decision at vrep - vref of +4.3 mV went the wrong way, and
+* held a code one step high), so the search runs at 1e-4.
+option method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-13
 save v(vcc) v(vdd) i(vvcc) i(vvdd) v(done) v(rst_n)
 + v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.pd) v(xdut.cmp_clk)
 + v(xdut.xcore.vrep) v(xdut.xcore.vref) v(xdut.xcore.xmirror.collector)

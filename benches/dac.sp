@@ -22,9 +22,9 @@ vhalf half 0 {code*vcc}
 vpd pd 0 {vcc}
 
 * DAC, REFERENCE GROUP AND ARRAY
-xdac vccdac 0 iref vgref dacout d0 d1 d2 d3 d4 half bias_dac
+xdac vccdac 0 vgref dacout d0 d1 d2 d3 d4 half bias_dac
 vdacout dacout idac dc 0
-xmirror vcc vdd 0 vgref idac feed pd vrep vref ready bias_mirror
+xmirror vcc vdd 0 iref vgref idac feed pd vrep vref ready bias_mirror
 xpa rfin rfout pavcc 0 feed pa_rf
 rsource rfin 0 50
 rload rfout 0 50

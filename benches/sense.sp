@@ -22,8 +22,8 @@ vhalf half 0 {bh*vcc}
 vpd pd 0 dc 0 ac 0
 
 * BIAS
-xdac dacvcc 0 iref vgref idac d0 d1 d2 d3 d4 half bias_dac
-xmirror mirrorvcc vdd 0 vgref idac feed pd vrep vref ready bias_mirror
+xdac dacvcc 0 vgref idac d0 d1 d2 d3 d4 half bias_dac
+xmirror mirrorvcc vdd 0 iref vgref idac feed pd vrep vref ready bias_mirror
 
 * RF PATH AS THE ARRAY'S LOAD ON THE FEED
 vfeedmeter feed feedrf dc 0

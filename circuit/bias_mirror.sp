@@ -1,4 +1,4 @@
-.subckt bias_mirror vcc vdd vss vgref idac feed pd vrep vref ready
+.subckt bias_mirror vcc vdd vss iref vgref idac feed pd vrep vref ready
 
 * REFERENCE GROUP
 xreference0 idac idac vss vss npn13G2 nx=1 ; 8 x 94 uA, one eighth of the array
@@ -284,21 +284,32 @@ xcopy5 cdrain sgate vcc vcc sg13_hv_pmos w=28u l=0.5u as=9.52p ad=9.52p ps=56.68
 xcascode vrep cgate cdrain cdrain sg13_hv_pmos w=400u l=0.5u as=136p ad=136p ps=800.68u pd=800.68u ; low vsg lifts cgate at cold
 xrrep vrep vss vss rppd w=6u l=34u ; 1.5 kohm, 0.3 V at 200 uA
 
+* REFERENCE DIODE
+* The diode and its copy below are eight 35u/2u fingers each, drawn in one
+* row about a common centre. They run at the current density of the DAC's
+* 10u/2u elements, so the unit-to-IREF ratio follows process and temperature.
+* Its drain sits one cascode VSG above ground and the copy uses the same
+* cascode, so both see the same VSD.
+xpin iref vgref vss rppd w=1u l=1.65u ; 500 ohm pin isolation
+xdiode0 diodedrain vgref vcc vcc sg13_hv_pmos w=35u l=2u as=11.9p ad=11.9p ps=70.68u pd=70.68u ; eight fingers, 280u against the copy
+xdiode1 diodedrain vgref vcc vcc sg13_hv_pmos w=35u l=2u as=11.9p ad=11.9p ps=70.68u pd=70.68u
+xdiode2 diodedrain vgref vcc vcc sg13_hv_pmos w=35u l=2u as=11.9p ad=11.9p ps=70.68u pd=70.68u
+xdiode3 diodedrain vgref vcc vcc sg13_hv_pmos w=35u l=2u as=11.9p ad=11.9p ps=70.68u pd=70.68u
+xdiode4 diodedrain vgref vcc vcc sg13_hv_pmos w=35u l=2u as=11.9p ad=11.9p ps=70.68u pd=70.68u
+xdiode5 diodedrain vgref vcc vcc sg13_hv_pmos w=35u l=2u as=11.9p ad=11.9p ps=70.68u pd=70.68u
+xdiode6 diodedrain vgref vcc vcc sg13_hv_pmos w=35u l=2u as=11.9p ad=11.9p ps=70.68u pd=70.68u
+xdiode7 diodedrain vgref vcc vcc sg13_hv_pmos w=35u l=2u as=11.9p ad=11.9p ps=70.68u pd=70.68u
+xdiodecascode vgref vss diodedrain diodedrain sg13_hv_pmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u ; gate at ground, sets the VSD
+
 * REFERENCE BRANCH
-xrefcopy0 refdrain pgate vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; twin of the IREF diode, 50 uA
-xrefcopy1 refdrain pgate vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xrefcopy2 refdrain pgate vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xrefcopy3 refdrain pgate vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xrefcopy4 refdrain pgate vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xrefcopy5 refdrain pgate vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xrefcopy6 refdrain pgate vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xrefcopy7 refdrain pgate vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xrefcopy8 refdrain pgate vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xrefcopy9 refdrain pgate vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xrefcopy10 refdrain pgate vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xrefcopy11 refdrain pgate vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xrefcopy12 refdrain pgate vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xrefcopy13 refdrain pgate vcc vcc sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xrefcopy0 refdrain pgate vcc vcc sg13_hv_pmos w=35u l=2u as=11.9p ad=11.9p ps=70.68u pd=70.68u ; twin of the IREF diode, 50 uA
+xrefcopy1 refdrain pgate vcc vcc sg13_hv_pmos w=35u l=2u as=11.9p ad=11.9p ps=70.68u pd=70.68u
+xrefcopy2 refdrain pgate vcc vcc sg13_hv_pmos w=35u l=2u as=11.9p ad=11.9p ps=70.68u pd=70.68u
+xrefcopy3 refdrain pgate vcc vcc sg13_hv_pmos w=35u l=2u as=11.9p ad=11.9p ps=70.68u pd=70.68u
+xrefcopy4 refdrain pgate vcc vcc sg13_hv_pmos w=35u l=2u as=11.9p ad=11.9p ps=70.68u pd=70.68u
+xrefcopy5 refdrain pgate vcc vcc sg13_hv_pmos w=35u l=2u as=11.9p ad=11.9p ps=70.68u pd=70.68u
+xrefcopy6 refdrain pgate vcc vcc sg13_hv_pmos w=35u l=2u as=11.9p ad=11.9p ps=70.68u pd=70.68u
+xrefcopy7 refdrain pgate vcc vcc sg13_hv_pmos w=35u l=2u as=11.9p ad=11.9p ps=70.68u pd=70.68u
 xrefcascode vref vss refdrain refdrain sg13_hv_pmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u ; twin of the diode's cascode, same VSD
 xrref1 vref rref1 vss rppd w=6u l=34u ; four units of xrrep in series, 6 kohm
 xrref2 rref1 rref2 vss rppd w=6u l=34u
@@ -338,9 +349,9 @@ xtail1 tail1 nbias vss vss sg13_hv_nmos w=10u l=2u m=6 as=3.4p ad=3.4p ps=20.68u
 xinput1a fold1a senseinput tail1 vss sg13_hv_nmos w=20u l=2u m=6 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; near weak inversion
 xinput1b fold1b vtarget tail1 vss sg13_hv_nmos w=20u l=2u m=6 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; near weak inversion
 xfoldsink foldbias nbias vss vss sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 16 uA
-xfoldbias foldbias foldbias vcc vcc sg13_hv_pmos w=100u l=2u as=34p ad=34p ps=200.68u pd=200.68u ; keeps these gates off vgref
-xsource1a fold1a foldbias vcc vcc sg13_hv_pmos w=100u l=2u m=6 as=34p ad=34p ps=200.68u pd=200.68u ; 96 uA
-xsource1b fold1b foldbias vcc vcc sg13_hv_pmos w=100u l=2u m=6 as=34p ad=34p ps=200.68u pd=200.68u ; 96 uA
+xfoldbias foldbias foldbias vcc vcc sg13_hv_pmos w=50u l=1u as=17p ad=17p ps=100.68u pd=100.68u ; keeps these gates off vgref
+xsource1a fold1a foldbias vcc vcc sg13_hv_pmos w=50u l=1u m=6 as=17p ad=17p ps=100.68u pd=100.68u ; 96 uA
+xsource1b fold1b foldbias vcc vcc sg13_hv_pmos w=50u l=1u m=6 as=17p ad=17p ps=100.68u pd=100.68u ; 96 uA
 xfold1a mirror1 vcasp fold1a fold1a sg13_hv_pmos w=50u l=0.5u m=6 as=17p ad=17p ps=100.68u pd=100.68u ; low vsg, well at source
 xfold1b sgate vcasp fold1b fold1b sg13_hv_pmos w=50u l=0.5u m=6 as=17p ad=17p ps=100.68u pd=100.68u ; low vsg, well at source
 xmirror1a mirror1 mirror1 vss vss sg13_hv_nmos w=20u l=4u m=6 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; low vdsat for output swing
@@ -371,7 +382,14 @@ xcompensation cgate vss cap_cmim w=50u l=50u ; 3.7 pF dominant pole
 
 * READY
 xreadycopy detect vgref vcc vcc sg13_hv_pmos w=4u l=1u m=6 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; about 8 uA, 0.8 V on the pull-down
-xreadypull detect vss vss rppd w=0.5u l=200u ; 104 kohm, trips near half
+xreadypull0 detect ready1 vss rppd w=0.5u l=25u ; eight in series, 104 kohm, trips near half
+xreadypull1 ready1 ready2 vss rppd w=0.5u l=25u
+xreadypull2 ready2 ready3 vss rppd w=0.5u l=25u
+xreadypull3 ready3 ready4 vss rppd w=0.5u l=25u
+xreadypull4 ready4 ready5 vss rppd w=0.5u l=25u
+xreadypull5 ready5 ready6 vss rppd w=0.5u l=25u
+xreadypull6 ready6 ready7 vss rppd w=0.5u l=25u
+xreadypull7 ready7 vss vss rppd w=0.5u l=25u
 xreadyinvp detectb detect vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum inverter
 xreadyinvn detectb detect vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum inverter
 xrestorep restored detectb vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum inverter

@@ -7,8 +7,8 @@
 xrf rfin rfout vcc vss feed pa_rf
 
 * BIAS
-xdac vcc vss iref vgref idac d0 d1 d2 d3 d4 dhalf bias_dac
-xmirror vcc vdd vss vgref idac feed dpd vrep vref ready bias_mirror
+xdac vcc vss vgref idac d0 d1 d2 d3 d4 dhalf bias_dac
+xmirror vcc vdd vss iref vgref idac feed dpd vrep vref ready bias_mirror
 
 * LEVEL SHIFTERS
 xls0 vdd vcc vss code0 d0 level_shifter

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed three times: before the first circuit, on the first circuit as it ran at every corner, and on the revised plan. The built specification was reviewed once more, at commit 7063dc8. This table keeps each finding with its failing case, the fix we adopted and the run that covers it, with its result.
 
-Each result names its run. ``sim BENCH CORNER`` is ``signoff sim signoff/iseran_pa.toml BENCH --corner CORNER``, and "full run" is the ``signoff run`` of every configuration whose commit the README's results table names. The full run simulates the drawn pa_array, bias_dac and bias_mirror from their extraction and every other block from its schematic.
+Each result names its run. ``sim BENCH CORNER`` is ``signoff sim signoff/iseran_pa.toml BENCH --corner CORNER``. In the rows R1 to R27, "full run" is the clean-clone ``.ci/run`` of commit b358355; in the rows from R28 on, it is the run that the README's results tables name. The full run simulates the drawn pa_array, bias_dac and bias_mirror from their extraction and every other block from its schematic.
 
 Review of the plan
 ------------------

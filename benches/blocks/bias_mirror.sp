@@ -5,16 +5,14 @@ bias_mirror sense loop phase margin of the drawn mirror
 vsupply vcc 0 {vcc}
 vlogic vdd 0 {vdd}
 
-* GATE REFERENCE AND DAC CURRENT
-* The IREF diode stands for the DAC's, and the DAC's output is a fixed 750 uA,
-* the reference group's share of 6 mA. PD is low, so the replica and its loop
-* are on.
-iiref vgref 0 50u
-xdiode vgref vgref vcc vcc sg13_hv_pmos w=10u l=2u m=28 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* HOST AND DAC CURRENTS
+* The DAC's output is a fixed 750 uA, the reference group's share of 6 mA.
+* PD is low, so the replica and its loop are on.
+iiref iref 0 50u
 iidac vcc idac dc 750u
 vpd pd 0 0
 
-xmirror vcc vdd 0 vgref idac feed pd vrep vref ready bias_mirror
+xmirror vcc vdd 0 iref vgref idac feed pd vrep vref ready bias_mirror
 
 * LOADS
 * The array's base takes its feed, and each comparator input is a small MIM.

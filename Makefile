@@ -40,7 +40,11 @@ flow:
 
 # DRAWN CORE
 # The blocks share build/layout/gen, so they are drawn one after another, and
-# the core's floorplan places them last.
+# the core's floorplan places them last. The benches simulate the DAC and the
+# mirror from Magic's extraction with their parallel fingers merged, since
+# finger by finger every RF transient ran four times slower. The fingers of
+# the sense, copy and IREF mirrors (gates sgate, vgref and pgate) keep their
+# own instances, so that their mismatch draws stay apart.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BLOCKS  := pa_array bias_dac bias_mirror
 
@@ -54,11 +58,15 @@ layout:
 	rm -f build/layout/core.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/core.log 2>&1
 	test -s build/layout/core.gds || { tail -20 build/layout/core.log; exit 1; }
+	$(SIGNOFF) extract signoff/bias_dac.toml bias_dac
+	python3 tools/merge_fingers.py build/extracted/bias_dac.spice build/extracted/bias_dac.merged.spice
+	$(SIGNOFF) extract signoff/bias_mirror.toml bias_mirror
+	python3 tools/merge_fingers.py build/extracted/bias_mirror.spice build/extracted/bias_mirror.merged.spice sgate vgref pgate
 
 # The integrator runs draw the core once, and again when a source changes
-DRAWN := $(BLOCKS:%=build/layout/%.gds)
+DRAWN := $(BLOCKS:%=build/layout/%.gds) build/extracted/bias_dac.merged.spice build/extracted/bias_mirror.merged.spice
 
-$(DRAWN) &: $(wildcard layout/*) circuit/pa_array.sp circuit/bias_dac.sp circuit/bias_mirror.sp
+$(DRAWN) &: $(wildcard layout/*) circuit/pa_array.sp circuit/bias_dac.sp circuit/bias_mirror.sp tools/merge_fingers.py
 	$(MAKE) layout
 
 layout-plots: layout

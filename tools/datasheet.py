@@ -43,8 +43,8 @@ FALLBACKS = {
 
 # Files that the benches read, for reusing a run of the same sources. The
 # model package counts for the model bench alone.
-SOURCE_GLOBS = ["circuit/*", "benches/**/*", "rtl/*", "layout/*", "signoff/*",
-                "build/layout/*.gds", "build/rtl/*.vvp"]
+SOURCE_GLOBS = ["circuit/*", "benches/**/*", "rtl/*", "layout/*", "signoff/*", "tools/merge_fingers.py",
+                "build/extracted/*.merged.spice", "build/layout/*.gds", "build/rtl/*.vvp"]
 MODEL_GLOBS = ["model/**/*.py"]
 
 

@@ -16,4 +16,4 @@ Fixes:
 
 The kit draws its 3 nm W and L errors once for each instance, whatever its m, and scales only the threshold and mobility draws with 1/sqrt(m). The merge above turned 180 separate sense elements into one m=180 instance, the copy into m=6 and the IREF diode and its copy into m=28 each, so the mismatch runs again carried the full length error of a single element. Cold corner, DC decks, sigma of the calibrated current, merged against unmerged: sense against copy 0.90% against 0.47%, IREF mirror 0.43% against 0.32%.
 
-Fix: the merge is gone. The models configuration simulates signoff's own extraction, in which every drawn device is one instance with its own draw. Magic extracts each finger of a multi-finger device as a device of its own, so the compact DAC still carries about 330 MOS instances (570 before); the benches' run times with it are in the README's results.
+Fix: the mirrors whose ratios set the calibrated current keep their own draws. The compact DAC and mirror (redrawn as multi-finger rows) still extract as several hundred devices, since Magic writes every finger as a device of its own, and simulated finger by finger a pae run at slow took 4.5 minutes against 2.1 with only the mirrors' fingers kept and about 1 merged. tools/merge_fingers.py (which replaces tools/merge_parallel.py) therefore merges parallel fingers as before, except those on the gates sgate, vgref and pgate (the sense device and its copy, the IREF diode and its copy). These keep one instance a finger up to 18 a net group, and the sense device's 180 fingers become 18 instances of ten, which adds about 0.02% to the sigma of the sense-to-copy ratio. The DAC's cells merge, since their spread moves the code steps, which the trim absorbs, and the DAC's own rows judge its steps on signoff's extraction finger by finger.

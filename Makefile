@@ -19,7 +19,7 @@ CHECK = python3 tools/integrator.py check $@ $(GIVEN)
 
 RTL_IMAGE := build/rtl/sar_cal.vvp
 
-.PHONY: all rtl layout layout-plots sparams pae cal-mc logic flow datasheet model-check model-sweep model-mismatch model-sweep-record model-mismatch-record test clean
+.PHONY: all rtl layout layout-plots sparams pae cal-mc rating logic flow datasheet model-check model-sweep model-mismatch model-sweep-record model-mismatch-record test clean
 
 all: rtl
 
@@ -81,6 +81,13 @@ sparams pae cal-mc: all
 	@$(CHECK)
 	$(MAKE) --no-print-directory $(DRAWN)
 	python3 tools/integrator.py run $@ $(GIVEN)
+
+# The largest available input at which VSWR 2:1 at every phase keeps the
+# collector peak under 3.8 V at the fast corner, searched from 5 to 8 dBm
+rating: all
+	@$(CHECK)
+	$(MAKE) --no-print-directory $(DRAWN)
+	bash benches/rating.sh $(CONFIG) 5 8
 
 # DATASHEET
 # doc/datasheet.md and its plots from the sign-off run in build/signoff/iseran_pa.

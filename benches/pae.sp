@@ -3,7 +3,7 @@ pae: power-added efficiency of the RF path at one frequency, 3 dBm available
 .param pavail_dbm=3
 .param t_drive=3n
 .csparam drive_s={t_drive}
-.param amplitude={sqrt(8*50*1e-3*pow(10, pavail_dbm/10))}
+.param amplitude={sqrt(8*50*1e-3*pow(10,pavail_dbm/10))}
 .include circuit/iseran_pa.sp
 
 * SUPPLIES

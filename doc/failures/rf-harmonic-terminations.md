@@ -23,7 +23,7 @@ Fourth attempt: a series 3 pH strap and 2.2 pF cap_cmim from the base bus to gro
 | Re Z(27 GHz), ohm | 12.3 | 10.5 | |
 | S21 at 27 GHz, dB | 2.72 | 0.18 | at least 6 |
 
-The terminations come close, but the sparams bench loses 7 dB of gain. With the same output network and the previous input network without the short, S21 at typical is 9.12 dB, so the output refit costs 0.6 dB and the short with its return coil costs the rest. At 27 GHz the bus with the short reads about 0.2 - j2.0 ohm, so most of the drive is spent in the 3.1 ohm base resistor in front of it.
+The terminations come close, but the sparams bench loses 7 dB of gain. With the same output network and the previous input network without the short, S21 at typical is 9.12 dB. At 27 GHz the bus with the short reads about 0.2 - j2.0 ohm, so most of the drive is spent in the 3.1 ohm base resistor in front of it. That comparison was read at typical and put most of the loss on the short; at the slow corner the split is the other way round (see Where the gain goes).
 
 Fifth attempt: a smaller short (5 pH and 1.3 pF), a 24 pH return coil and a 1.6 ohm base resistor, with the same output network. The zload bench gives ratios of 2.14 (2f0, 24 GHz) and 2.23 (3f0, 30 GHz) at typical, and the sparams bench S21 of 5.52 dB at typical and 2.30 dB at slow, with S11 at -8.5 dB since the Pi was not refitted.
 
@@ -41,6 +41,22 @@ Sixth attempt: the input network refitted for the power that reaches the array r
 
 K and mu stay above 1 at both corners, with the VCC lead and with every coil at Q 25. S21 at slow misses its row by 0.5 dB.
 
+## Where the gain goes
+
+A rebuild of the sixth attempt from its element values in design review R28 gives S21 of 5.44 dB at slow, against the 5.53 dB above. With the 4 ohm neutralisation damper (xrneutral) shorted and the base resistor at 1.1 ohm, S21 reads 6.03 dB at slow and 9.15 dB at typical, and K stays at least 1.116 and mu at least 1.0036 at fast with every coil at Q 25. The opens stay at 1.40 and 1.42 at slow and 1.70 and 1.69 at typical.
+
+The earlier paragraphs blamed the base short for the lost gain. With today's input network at slow, the refitted output network alone costs 1.22 dB, because Re Z(27 GHz) at the collector falls from 18.75 to 9.43 ohm, and the base short alone costs 0.36 dB. The budget at slow and 27 GHz with today's circuit:
+
+| Part | S21 share, dB | Lever |
+|---|---|---|
+| Input side | -3.16 | Pi coil +0.76 if lossless, base resistor +0.95, choke and 30 ohm -0.30 if opened |
+| Array | +12.78 | |
+| Output side | -2.12 | L2 +1.35, neutralisation branch +1.39, LH +0.27 |
+
+L2 is the largest loss on the output side, because its tank resonates at 32.9 GHz and carries 3.1 times the current of a plain coil at f0. A seventh attempt therefore refits the output network for gain at slow first, with the damper shorted and the base resistor near 1.1 ohm, and puts the base short back only as far as the gain allows. These figures come from R28 and were not rerun for this note.
+
+Seventh attempt: not run. The mismatch bench and its rating search took the time and cores set aside for it, so no refit was made and the circuit files are unchanged.
+
 ## State
 
 Not met. The kept circuit carries neither the short nor the refitted output network, because both cost the S21 row at the slow corner. Its zload bench (2026-12-23) finds no pair of maxima above 35 GHz at any corner, and gives these ratios:
@@ -54,4 +70,4 @@ Not met. The kept circuit carries neither the short nor the refitted output netw
 
 The pae bench (same date) gives V2/V1 of 0.167 and V3/V1 of 0.015 at 24 GHz, and V2/V1 of 0.017 and V3/V1 of 0.033 at 30 GHz, at typical. The best terminations reached are those of the fourth attempt, 2.11 and 2.75 at typical, at 7 dB of gain.
 
-The open question is how to hold the bus low at the harmonics while it stays a few ohms resistive at the fundamental. With Q 15 coils the coil that resonates the short's capacitance at f0 dissipates a share of the drive that grows with that capacitance, and at the slow corner the stage has about 1.6 dB of S21 to give.
+The open question is how to hold the bus low at the harmonics while it stays a few ohms resistive at the fundamental, and how to refit the output for the opens without losing the 1.22 dB that today's refit costs at slow. With Q 15 coils the coil that resonates the short's capacitance at f0 dissipates a share of the drive that grows with that capacitance. At the slow corner the stage has about 1.3 dB of S21 to give (7.31 dB against the 6 dB row).

@@ -13,4 +13,4 @@ once on the tree as committed and once with the patch applied to a copy.
 | array at the core's temperature | 16 | -0.70% | +1.56% |
 | array 0.5 K warmer | 16 | +0.92% | +3.21% |
 
-The held current moves by 3.3% for each kelvin by which the array runs above the replica at the cold corner, and the trim removes none of it. Against the systematic residual of the calibration budget (0.9%), the array and the replica must stay within about 0.3 K of each other, which is why the replica's edge of the mirror faces the array.
+The held current moves by 3.3% for each kelvin by which the array runs above the replica at the cold corner, and the trim removes none of it. With 0.9% allowed for all systematic terms of the calibration, the array and the replica must stay within about 0.3 K of each other, which is why the replica's edge of the mirror faces the array.

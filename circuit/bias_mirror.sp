@@ -282,7 +282,10 @@ xcopy3 cdrain sgate vcc vcc sg13_hv_pmos w=28u l=0.5u as=9.52p ad=9.52p ps=56.68
 xcopy4 cdrain sgate vcc vcc sg13_hv_pmos w=28u l=0.5u as=9.52p ad=9.52p ps=56.68u pd=56.68u
 xcopy5 cdrain sgate vcc vcc sg13_hv_pmos w=28u l=0.5u as=9.52p ad=9.52p ps=56.68u pd=56.68u
 xcascode vrep cgate cdrain cdrain sg13_hv_pmos w=400u l=0.5u as=136p ad=136p ps=800.68u pd=800.68u ; low vsg lifts cgate at cold
-xrrep vrep vss vss rppd w=6u l=34u ; 1.5 kohm, 0.3 V at 200 uA
+* R_rep is 0.6% longer than an R_ref unit, so the comparator balances 0.6%
+* below 6 mA. That cancels the mean over the corners of the rise in the array
+* current when the replica's base current leaves the reference node at PD.
+xrrep vrep vss vss rppd w=6u l=34.2u ; 1.5 kohm, 0.3 V at 200 uA
 
 * REFERENCE DIODE
 * The diode and its copy below are eight 35u/2u fingers each, drawn in one
@@ -311,7 +314,7 @@ xrefcopy5 refdrain pgate vcc vcc sg13_hv_pmos w=35u l=2u as=11.9p ad=11.9p ps=70
 xrefcopy6 refdrain pgate vcc vcc sg13_hv_pmos w=35u l=2u as=11.9p ad=11.9p ps=70.68u pd=70.68u
 xrefcopy7 refdrain pgate vcc vcc sg13_hv_pmos w=35u l=2u as=11.9p ad=11.9p ps=70.68u pd=70.68u
 xrefcascode vref vss refdrain refdrain sg13_hv_pmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u ; twin of the diode's cascode, same VSD
-xrref1 vref rref1 vss rppd w=6u l=34u ; four units of xrrep in series, 6 kohm
+xrref1 vref rref1 vss rppd w=6u l=34u ; four units in series, 6 kohm
 xrref2 rref1 rref2 vss rppd w=6u l=34u
 xrref3 rref2 rref3 vss rppd w=6u l=34u
 xrref4 rref3 vss vss rppd w=6u l=34u

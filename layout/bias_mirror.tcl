@@ -387,11 +387,15 @@ proc plain {type w l nf drain gate source bulk} {
 }
 
 # R_REP AND R_REF
-# Five equal units in one row, R_rep in the middle and the four R_ref units
-# about it, with a dummy at each end.
+# Five units in one row, R_rep in the middle and the four R_ref units about
+# it, with a dummy at each end. R_rep is 0.2 um longer, which centres the trim.
 set units {}
 foreach {name low high} {dummy vss vss ref3 vss rref3 ref1 rref1 vref rep vss vrep ref2 rref2 rref1 ref4 rref3 rref2 dummy vss vss} {
-    lappend units [list rppd unit 6 34 $low $high]
+    if {$name eq "rep"} {
+        lappend units [list rppd rep 6 34.2 $low $high]
+    } else {
+        lappend units [list rppd unit 6 34 $low $high]
+    }
 }
 
 # FLOORPLAN

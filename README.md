@@ -10,8 +10,8 @@ iseran-pa is a 24 to 30 GHz power amplifier for the transmit antenna of a K-band
         Rb, DC block|                            |
                     +-- choke coil -- feed
                                         |
- IREF -->[bias_dac]--> reference group --+-- replica of 64, sense amplifier
-          23 + 1..16 units + half unit       R_rep / R_ref --> vrep, vref
+ IREF -->[IREF diode]-->[bias_dac]--> reference group --+-- replica of 64, sense amplifier
+                        24 + 1..16 units + half unit       R_rep / R_ref --> vrep, vref
               ^                                                   |
          [level_shifter x7]                          [comparator: StrongARM + SR latch]
               ^                                                   |
@@ -26,8 +26,8 @@ iseran-pa is a 24 to 30 GHz power amplifier for the transmit antenna of a K-band
 | pa_array | circuit/pa_array.sp, layout/pa_array.tcl | 64 separate npn13G2, nx = 1 | yes |
 | pa_output | circuit/pa_output.sp | parallel load to the rail, series tank, DC block and 50 ohm match | no, coils |
 | coil | circuit/coil.sp | lumped coil, Q within 10% of 15 from 4 to 90 GHz (winding resistance and a five-section skin-effect ladder) | model only |
-| bias_mirror | circuit/bias_mirror.sp, layout/bias_mirror.tcl | reference group of 8, replica of 64, sense and cascode amplifiers, R_rep and R_ref, READY, power-down | yes |
-| bias_dac | circuit/bias_dac.sp, layout/bias_dac.tcl | IREF diode and gate-switched cells, all of one 10/2 um HV PMOS element, on their own cell line | yes |
+| bias_mirror | circuit/bias_mirror.sp, layout/bias_mirror.tcl | IREF diode and its copy, reference group of 8, replica of 64, sense and cascode amplifiers, R_rep and R_ref, READY, power-down | yes |
+| bias_dac | circuit/bias_dac.sp, layout/bias_dac.tcl | cell line (a twin of the IREF diode stack and a 1:3 NMOS mirror) and gate-switched cells of the IREF diode's 10/2 um HV PMOS element | yes |
 | level_shifter | circuit/level_shifter.sp | VDD to VCC, low while VDD is absent | no |
 | comparator | circuit/comparator.sp | PMOS-input StrongARM with SR latch | no |
 | sar_cal | rtl/sar_cal.sv, circuit/sar_cal.sp | calibration logic, and its d_cosim wrapper for ngspice | no |
@@ -35,7 +35,12 @@ iseran-pa is a 24 to 30 GHz power amplifier for the transmit antenna of a K-band
 | model | model/, benches/model/run.py | Rapp compression on a gain that follows the DC current, PAE against frequency and bias code, and the residual bias error, fitted at each corner to its own block runs | |
 | flow | flow/ | sar_cal through the stock OpenROAD flow for ihp-sg13g2, timed at the slow and fast corners with a 5% derate | routed, not placed in the core |
 
-The drawn blocks are in doc/layout_pa_array.png, doc/layout_bias_mirror.png and doc/layout_bias_dac.png, drawn by tools/plot_layout.py from `make layout`. The replica and the reference group are interleaved about one centre, the sense device and its 1:30 copy share one array with dummies, R_rep sits between the R_ref units with dummies at the ends, and the DAC's elements stand in common centroid about the fixed cell inside a ring of dummies.
+The drawn blocks are in doc/layout_pa_array.png, doc/layout_bias_mirror.png and doc/layout_bias_dac.png, drawn by tools/plot_layout.py from `make layout`, and layout/core.tcl places them as the core holds them (doc/layout_core.png). Every block is drawn from multi-finger PCell rows inside shared guard rings:
+
+- In bias_mirror the replica and the reference group are interleaved about one centre at the block's west edge, which faces the array in the core. The sense device and its 1:30 copy are three rows of 28u/0.5u fingers with the copy's fingers at the centre, the IREF diode and its copy are one common-centroid row of 35u/2u fingers, and R_rep sits between the R_ref units with a dummy unit at each end.
+- In bias_dac the fingers of every cell stand in common centroid about the fixed cell, with a dummy finger at each end of every row.
+
+Magic extracts each finger as a device of its own, so every finger carries its own mismatch draw in the benches.
 
 ## Ports
 
@@ -53,7 +58,9 @@ The drawn blocks are in doc/layout_pa_array.png, doc/layout_bias_mirror.png and 
 
 ## Calibration
 
-After RST_N rises the logic waits until READY (IREF is flowing) has been high for 8 clocks. It then makes five decisions, MSB first, each after 14 clocks of settling (700 ns, over twice the slowest settling of vrep - vref). A decision that the replica is high clears the trial bit. The half-unit cell stays off during the search, so the search ends on the highest code whose current does not exceed the target. The cell is then switched on, which puts the held bias within half an LSB of 6 mA. The logic raises PD, which turns off the replica, both amplifiers and the R_rep and R_ref branches, and raises DONE.
+After RST_N rises the logic waits until READY (IREF is flowing) has been high for 8 clocks. It then makes five decisions, MSB first, each after 14 clocks of settling (700 ns, over twice the slowest settling of vrep - vref). A decision that the replica is high clears the trial bit. The half-unit cell stays off during the search, so the search ends on the highest code whose current does not exceed the target. The cell is then switched on, which puts the held bias within half an LSB of the comparator's balance point. The logic raises PD, which turns off the replica, both amplifiers and the R_rep and R_ref branches, and raises DONE.
+
+Turning the replica off takes its base current off the reference node, so the array current rises a little after DONE, most where beta is lowest (slow corner). R_rep is drawn 0.6% longer than an R_ref unit, so the comparator balances 0.6% below 6 mA, which cancels the mean of that rise over the corners (see the failure note on the calibration's centring).
 
 READY reads low while VCC is absent, whatever VDD does. If READY stays low for 8 clocks before DONE, the logic returns to its wait with code 16 and starts again once READY is back, so a short dip of vref at a code step does not restart the search.
 

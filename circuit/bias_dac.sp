@@ -21,11 +21,14 @@ xline vgcell vgcell vcc vcc sg13_hv_pmos w=10u l=2u m=28 as=3.4p ad=3.4p ps=20.6
 xfixed out vgcell vcc vcc sg13_hv_pmos w=10u l=2u m=96 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 24 units, one more for the 2% that the cells lose to their lower VSD
 
 * BIT 0
+* Each off switch is a quarter of its pass device, so that a gate leaving
+* vgcell is within 0.1 V of VCC in 35 ns at cold. The drawn gate lines couple
+* to their neighbours, and a slower rise held vgcell off its value for 200 ns.
 xinvp0 db0 d0 vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum inverter
 xinvn0 db0 d0 vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum inverter
 xpassn0 gate0 d0 vgcell vss sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; scaled with the cell, slews its gate in 30 ns
 xpassp0 gate0 db0 vgcell vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate only, no dc
-xoff0 gate0 d0 vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate to vcc when off
+xoff0 gate0 d0 vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate to vcc when off, 1u at least
 xcell0 out gate0 vcc vcc sg13_hv_pmos w=10u l=2u m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 1 unit
 
 * BIT 1
@@ -33,7 +36,7 @@ xinvp1 db1 d1 vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.
 xinvn1 db1 d1 vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpassn1 gate1 d1 vgcell vss sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xpassp1 gate1 db1 vgcell vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xoff1 gate1 d1 vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xoff1 gate1 d1 vcc vcc sg13_hv_pmos w=1.5u l=0.45u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xcell1 out gate1 vcc vcc sg13_hv_pmos w=10u l=2u m=8 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 2 units
 
 * BIT 2
@@ -41,7 +44,7 @@ xinvp2 db2 d2 vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.
 xinvn2 db2 d2 vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpassn2 gate2 d2 vgcell vss sg13_hv_nmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xpassp2 gate2 db2 vgcell vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xoff2 gate2 d2 vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xoff2 gate2 d2 vcc vcc sg13_hv_pmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xcell2 out gate2 vcc vcc sg13_hv_pmos w=10u l=2u m=16 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 4 units
 
 * BIT 3
@@ -49,7 +52,7 @@ xinvp3 db3 d3 vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.
 xinvn3 db3 d3 vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpassn3 gate3 d3 vgcell vss sg13_hv_nmos w=24u l=0.45u as=8.16p ad=8.16p ps=48.68u pd=48.68u
 xpassp3 gate3 db3 vgcell vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xoff3 gate3 d3 vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xoff3 gate3 d3 vcc vcc sg13_hv_pmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xcell3 out gate3 vcc vcc sg13_hv_pmos w=10u l=2u m=32 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 8 units
 
 * BIT 4
@@ -57,7 +60,7 @@ xinvp4 db4 d4 vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.
 xinvn4 db4 d4 vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpassn4 gate4 d4 vgcell vss sg13_hv_nmos w=48u l=0.45u as=16.3p ad=16.3p ps=96.68u pd=96.68u
 xpassp4 gate4 db4 vgcell vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xoff4 gate4 d4 vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xoff4 gate4 d4 vcc vcc sg13_hv_pmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xcell4 out gate4 vcc vcc sg13_hv_pmos w=10u l=2u m=64 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 16 units
 
 * HALF CELL

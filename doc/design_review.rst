@@ -242,3 +242,127 @@ Three cases were found while the first circuit was built, outside the reviews. T
      - The cascode amplifier holds the copy at the sense device's VSD
      - sense at every corner
      - copy VSD error under 0.1 mV at every corner (full run); the mirrors' spread (0.63% sigma in the first circuit against the 0.4% budget) stays open in signoff/pending
+
+Review of the built specification
+---------------------------------
+
+Four reviewers read the circuit, benches, layout, model and documents at commit 7063dc8 and ran benches on copies. The results below come from the full run unless they name another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 22 18 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R28
+     - The single-ended stage cannot hold the transition and the S21 row together (sixth attempt rebuilt: 5.44 dB at slow, opens 1.4 to 1.7)
+     - serious
+     - A seventh attempt from the review's levers (damper shorted, 1.1 ohm base resistor, output refitted for gain at slow), kept only with every binding row, S21 at least 6.3 dB at slow and PAE at 24 GHz held; the failure note's blame corrected
+     - sparams at every corner with the lead and Q 25, zload extrema, pae V2/V1 and V3/V1 at 24 and 30 GHz
+     - RESULT_R28
+   * - R29
+     - Under VSWR 2:1 at fast the collector peak reaches 3.28 V at 3 dBm and 3.83 V at 7 dBm, while the peak row sees only 50 ohms
+     - serious
+     - A load-mismatch bench at eight phases of VSWR 2:1, 27 GHz, 3 dBm, fast, with a project row at 3.5 V, and a recorded rating of the largest input that keeps the peak under 3.8 V
+     - mismatch at fast, eight phases (row mismatch_peak); ``make rating``
+     - RESULT_R29
+   * - R30
+     - The large-signal deck stops with "timestep too small" in deep saturation, so the mismatch case cannot be shown
+     - serious
+     - The mismatch deck carries its own convergence settings, shown on the failing case; a stopped run gives no figure and fails its row
+     - mismatch at fast, every phase
+     - RESULT_R30
+   * - R31
+     - The least mu is read at the sweep's edges behind the DC blocks
+     - moderate
+     - The sparams deck also prints the least of the interior minima of mu with its frequency (benches/include/interior_min.sp, with a known-answer deck); the README explains the edges
+     - sparams at every corner, tests/test_deck_picks.py
+     - RESULT_R31
+   * - R32
+     - The calibration adds a +2% mean error (cold, 30 samples), and 14 of 30 samples end further from 6 mA than at code 16
+     - serious
+     - The terms were separated by runs (bias-calibration-centring note): the power-down shift is the systematic term, and the cal deck's reltol of 1e-3 made wrong decisions at slow. The deck runs at 1e-4 and R_rep is lengthened to centre the trim; project rows hold the worst of 30 at cold to 6% and their mean to 1%
+     - cal with 30 samples at cold (rows calibrated_iq_worst_cold and calibrated_iq_mean_cold), ``make cal-mc CORNER=slow``
+     - RESULT_R32
+   * - R33
+     - Settling of vrep - vref passes 350 ns in 11 of 30 samples at cold, against the 700 ns wait
+     - moderate
+     - The cal bench prints the worst settling over its samples and holds every sample to half the wait
+     - cal with 30 samples at cold (row settling_mismatch_cold), startup at slow (row decision_settling)
+     - RESULT_R33
+   * - R34
+     - The integrators' targets take no core count, delete earlier records, ignore parameters silently and run for minutes on bad input
+     - serious
+     - tools/integrator.py behind the make targets: JOBS honoured by every bench, the model bench too; records named by their parameters, a failed run kept beside the good one; every input checked before any simulation with a one-line error; ``make pae`` prints an eight-level table and judges no row
+     - tests/test_integrator.py (each refusal, record keeping, the drive table)
+     - RESULT_R34
+   * - R35
+     - The datasheet lacks area, ratings, supply currents, calibration timing, harmonics, load mismatch and the other corners' curves
+     - moderate
+     - The ports table and datasheet state the CLK range and IREF's weight in the calibration; the rest is taken up with the datasheet's rewrite
+     - none yet
+     - open: listed in signoff/pending (datasheet_contents)
+   * - R36
+     - bias_mirror is drawn over 0.746 mm2 and bias_dac over 0.065 mm2
+     - serious
+     - Both redrawn as compact blocks of multi-finger rows with the same matching; area rows in their configurations
+     - signoff run of bias_mirror and bias_dac (rows block_area and dac_area)
+     - RESULT_R36
+   * - R37
+     - Figures copied by hand have drifted between the datasheet, pending and the review table
+     - moderate
+     - The README's results tables are generated from one named run by tools/readme_results.py; pending and notes name rows and runs
+     - tests/test_readme_results.py
+     - the README's tables are generated; the datasheet's prose and the model's comparator figures are taken up with the datasheet's rewrite (signoff/pending, datasheet_contents)
+   * - R38
+     - tools/datasheet.py re-implements what it should read
+     - moderate
+     - Taken up with the datasheet's rewrite
+     - none yet
+     - open: listed in signoff/pending (datasheet_contents)
+   * - R39
+     - The design's budgets are not in the project
+     - moderate
+     - Taken up with doc/design.md
+     - none yet
+     - open: listed in signoff/pending (design_note)
+   * - R40
+     - Smaller defects: the review table renders with errors and names an unrecorded review, and others
+     - minor
+     - The table renders cleanly, its opening names recorded reviews only, and the build-time cases stand apart; the code-search rule, model/rapp.py, the records' tree, plot_top.py's target and the pa_array comment are taken up later
+     - tests/test_docs.py renders this file with docutils
+     - rendering clean (tests/test_docs.py); the other defects listed in signoff/pending (smaller_defects)
+   * - R47
+     - The merged extraction gave one m=N instance for separately drawn devices, so the mismatch runs carried one length draw for all
+     - serious
+     - The merge is removed; the models configuration simulates signoff's own extraction, in which Magic writes every finger as its own instance
+     - every bench on the drawn core; mirror spread bench
+     - RESULT_R47
+   * - R48
+     - The HV PMOS mirrors read 0.57% sigma against their 0.4% budget
+     - serious
+     - Sense device and copy in one finger array with the copy's fingers at its centre, the IREF diode and copy in one common-centroid row; a bench for the mirrors' spread
+     - mirror bench with 30 samples at cold (row mirror_spread)
+     - RESULT_R48
+   * - R49
+     - The IREF diode and its copy sit in different blocks, and the replica is away from the array
+     - serious
+     - The diode moves into bias_mirror beside its copy, in one common-centroid row; the core floorplan (layout/core.tcl) places the mirror's replica edge against the array; a gradient case run once
+     - layout/core.tcl; the gradient record in doc/records
+     - RESULT_R49
+   * - R50
+     - The clock's range is not stated; at 40 MHz the wait is 350 ns against 306 ns of settling
+     - moderate
+     - CLK 10 to 20 MHz in the ports table and datasheet; the cal bench runs both ends at slow
+     - cal at slow, f_clk 10e6 and 20e6 (rows clock_range_error and clock_range_wait)
+     - RESULT_R50
+   * - R51
+     - A claimed 29 uA held-state VDD current is an operating-point artefact; IREF's accuracy is not stated
+     - minor
+     - The model takes VDD's idle power from its drive transients, not from operating points; the ports table and datasheet state that the held current scales with IREF
+     - tests/test_model.py (IdleLogic)
+     - the model's VDD power is the median of its drive runs' transient currents (tests/test_model.py); the ports table states IREF's weight

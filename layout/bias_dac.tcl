@@ -87,7 +87,7 @@ proc drop_spines {spines top channels} {
 # COMPACT SWITCH
 # As switch_device, one copy below the row line, on a pitch of its ring and
 # the three risers beside it. Neighbouring PMOS wells would stand closer than
-# NW.b allows, so each is joined to the one before.
+# NW.b allows, so each is joined to the one before over the height they share.
 proc compact_switch {type width length x row channels bottoms drain gate source bulk} {
     set def [generate $type w $width l $length nf 1 guard 1]
     set ports [terminals $def]
@@ -119,11 +119,14 @@ proc compact_switch {type width length x row channels bottoms drain gate source 
     riser [expr {$ring - 0.9}] $centre [dict get $bottoms $bulk]
 
     set well [expr {1.28 - $drainx}]
+    set reach [expr {$width / 2.0 + 1.36}]
     if {$type eq "sg13_hv_pmos"} {
         if {$::well_end ne {}} {
-            rect nwell $::well_end [expr {$centre - 1.86}] [expr {$x - $well}] [expr {$centre + 1.86}]
+            set bottom [expr {max($::well_floor, $centre - $reach)}]
+            rect nwell $::well_end $bottom [expr {$x - $well}] [expr {$centre + $reach}]
         }
         set ::well_end [expr {$x + $well}]
+        set ::well_floor [expr {$centre - $reach}]
     } else {
         set ::well_end {}
     }
@@ -204,7 +207,7 @@ foreach {input inverse gate pass} {d0 db0 gate0 3 d1 db1 gate1 6 d2 db2 gate2 12
         lappend devices [list sg13_hv_nmos [expr {$pass / $copies}] $gate $input vgcell vss]
     }
     lappend devices [list sg13_hv_pmos 1 $gate $inverse vgcell vcc]
-    lappend devices [list sg13_hv_pmos 1 $gate $input vcc vcc]
+    lappend devices [list sg13_hv_pmos [expr {max(1, $pass / 4.0)}] $gate $input vcc vcc]
 }
 
 set row [expr {$floor - 0.5}]

@@ -55,7 +55,65 @@ The earlier paragraphs blamed the base short for the lost gain. With today's inp
 
 L2 is the largest loss on the output side, because its tank resonates at 32.9 GHz and carries 3.1 times the current of a plain coil at f0. A seventh attempt therefore refits the output network for gain at slow first, with the damper shorted and the base resistor near 1.1 ohm, and puts the base short back only as far as the gain allows. These figures come from R28 and were not rerun for this note.
 
-Seventh attempt: not run. The mismatch bench and its rating search took the time and cores set aside for it, so no refit was made and the circuit files are unchanged.
+## Seventh attempt
+
+We rebuilt the sixth attempt with R28's two input levers and refitted its output network for gain at slow. The neutralisation coil now meets its DC block directly, without the 4 ohm damper, and the base resistor is 1.1 ohm (rppd, w 183 um). The harmonic short, the return coil and the Pi keep the sixth attempt's values. Because the sixth attempt's netlist was not kept, its return coil was rebuilt as the 57 pH coil in series with a 10 pF cap_cmim from the base bus to ground.
+
+With only the two input levers, the zload and sparams benches give S21 of 6.32 dB at slow, against 6.03 dB in R28, so this rebuild differs from the review's in some element. The opens read 2.01 and 2.36 at typical. The shorts fail, though. The 3f0 short at 24 GHz reads 0.51 at typical, 0.78 at slow and 0.79 at cold, and the 2f0 short at 30 GHz reads 0.72 at typical and 1.01 at fast. These two rows are binding. Most of the spread between corners comes from cap_cmim at plus or minus 10% in the output network, which moves the minimum from 63.5 GHz at slow to 70.25 GHz at fast.
+
+For the refit we took the collector impedance of everything except the output network from the zload deck at each corner, with the output network replaced by a 1 uH DC feed. A script combined it with the coil model and with cap_cmim at 1.1, 1.0 and 0.9 times nominal (slow and cold, typical, fast). With the sixth attempt's output network, the script matches the bench within 0.03 in every ratio under 1.1, within 7% in the larger ones and within 0.25 GHz in every extremum. The fit held both shorts at 0.42 or less at every corner, kept the extrema in their windows, capped Re Z(27 GHz) at 18 ohm and raised the power into the load at slow. Like the earlier fitting scripts, it is not in the repository.
+
+| Element | Sixth attempt | Seventh attempt |
+|---|---|---|
+| xrneutral | 4 ohm | removed |
+| xrb | 2.2 ohm | 1.1 ohm |
+| L1 | 25 pH | 19 pH |
+| L2 | 43 pH | 53 pH |
+| C1 | 325 fF | 344 fF (w 15.1 um) |
+| LH | 91 pH | 104 pH |
+| CH | 8 fF | 8 fF |
+| DC block at the output | 3 pF | 1.74 pF (w 34.0 um) |
+| Output shunt | 218 fF | 123 fF (w 9.0 um) |
+
+We ran the benches on schematics in a copy of the tree with these files, using the following commands:
+
+- `signoff sim signoff/iseran_pa.toml zload --corner typical,slow,fast,cold --schematic -j 2`
+- `signoff sim signoff/iseran_pa.toml sparams --corner typical,slow,fast,cold --schematic -j 2`
+- `signoff sim signoff/iseran_pa.toml pae --corner typical --at freq=24e9,27e9,30e9 --schematic -j 2`
+- `signoff sim signoff/iseran_pa.toml pae --corner fast --at freq=24e9 --schematic -j 1`, and then with `--at freq=27e9,30e9`
+- `signoff sim signoff/iseran_pa.toml mismatch --corner fast --at phase=0,45,90,135,180,225,270,315 --schematic -j 2`
+
+All runs were made on 2026-12-23. For comparison, today's circuit gives a PAE of 18.93% at 24 GHz at typical in the same pae run on its schematic.
+
+| Figure | Typical | Slow | Fast | Cold | Row |
+|---|---|---|---|---|---|
+| ratio_2f0_24g | 1.03 | 0.73 | 1.36 | 0.74 | at least 2.5 (stretch) |
+| ratio_3f0_30g | 1.83 | 1.32 | 1.79 | 1.37 | at least 2.5 (stretch) |
+| ratio_3f0_24g | 0.34 | 0.43 | 0.25 | 0.44 | at most 0.5 |
+| ratio_2f0_30g | 0.29 | 0.19 | 0.40 | 0.20 | at most 0.5 |
+| Maxima and minimum, GHz | 47.25, 88, 66 | 45, 84, 63 | 50, 92.25, 69.75 | 45.5, 84, 63 | near 50, 88, 66 |
+| Re Z(27 GHz), ohm | 18.0 | 16.7 | 17.0 | 16.1 | |
+| S21 at 27 GHz, dB | 10.92 | 8.05 | 12.57 | 10.19 | at least 6 |
+| S11 from 24 to 30 GHz, dB | -9.73 | -8.85 | -7.96 | -8.80 | at most -10 (stretch) |
+| K, least | 1.656 | 1.955 | 1.437 | 1.786 | at least 1 |
+| mu, least | 1.0035 | 1.0042 | 1.0028 | 1.0040 | at least 1 |
+| K and mu with the VCC lead | 1.659, 1.0172 | 1.960, 1.0128 | 1.440, 1.0212 | 1.791, 1.0126 | at least 1 |
+| K and mu, coils at Q 10 | 2.378, 1.0050 | 2.811, 1.0059 | 2.055, 1.0041 | 2.521, 1.0058 | at least 1 |
+| K and mu, coils at Q 25 | 1.194, 1.0023 | 1.406, 1.0028 | 1.040, 1.0018 | 1.311, 1.0026 | at least 1 |
+
+| pae at 3 dBm | 24 GHz | 27 GHz | 30 GHz | Row |
+|---|---|---|---|---|
+| PAE at typical, % | 28.03 | 38.74 | 38.23 | at least 12 at 24 and 30 GHz |
+| V2/V1 at typical | 0.298 | 0.138 | 0.062 | at least 0.2 at 24 GHz (stretch), at most 0.1 at 30 GHz |
+| V3/V1 at typical | 0.026 | 0.129 | 0.105 | at most 0.1 at 24 GHz, at least 0.1 at 30 GHz (stretch) |
+| Collector peak at typical, V | 2.71 | 2.72 | 2.30 | at most 3.5 |
+| Collector peak at fast, V | 3.15 | 3.13 | 2.87 | at most 3.5 |
+
+The rule for keeping an attempt is met on every row that we ran. S21 at slow is 8.05 dB against the 6.3 dB asked, both shorts hold at every corner, K and mu stay above 1 with the lead and at Q 10 and Q 25, PAE at 24 GHz rises from 18.93% to 28.03%, and the collector peak at fast stays under 3.5 V. Into the 2:1 VSWR load at fast, the mismatch bench reads a collector peak of 2.87 to 3.20 V over its eight phases, and every phase converges. The least mu is thin (1.0018 at fast with the coils at Q 25), as it is on today's circuit. S11 misses its stretch row at every corner. The Pi was not refitted after the base resistor and the damper changed.
+
+The transition itself is not reached in the impedances. The opens fall to 0.73 to 1.83, since Re Z(27 GHz) rose from 10 to 12 ohm to 16 to 18 ohm while |Z| at 48 and 90 GHz did not rise with it. The pae bench still meets both mode targets at typical (V2/V1 0.298 at 24 GHz and V3/V1 0.105 at 30 GHz), so the two benches disagree on this network, and we did not find out why.
+
+We did not run the drawn and extracted core, the top bench (PAE after calibration at every corner), the psweep bench, or pae at slow and cold. For that reason the attempt was not taken into circuit/, and the circuit files in the repository are unchanged.
 
 ## State
 

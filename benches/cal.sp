@@ -36,11 +36,14 @@ xdut rfin rfout vcc vdd 0 iref clk rst_n done iseran_pa
 * slow corner (a decision at vrep - vref of +4.3 mV went the wrong way, and
 * held a code one step high), so the search runs at 1e-4.
 option method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-13
+* A step of at most 2 ns carries the replica's self-heating through the code
+* steps at the cold corner, where one mismatch sample stopped with the
+* replica's transistor reporting "timestep too small" at the default limit.
 save v(vcc) v(vdd) i(vvcc) i(vvdd) v(done) v(rst_n)
 + v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.pd) v(xdut.cmp_clk)
 + v(xdut.xcore.vrep) v(xdut.xcore.vref) v(xdut.xcore.xmirror.collector)
 + i(l.xdut.xcore.xrf.xsupply.l1) v(xdut.ready)
-tran 10n $&t_stop_s
+tran 10n $&t_stop_s 0 2n
 wrdata calibration.txt v(vcc) v(vdd) i(vvcc) i(vvdd) v(done) v(rst_n) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.pd) v(xdut.cmp_clk) v(xdut.xcore.vrep) v(xdut.xcore.vref) v(xdut.xcore.xmirror.collector) i(l.xdut.xcore.xrf.xsupply.l1) v(xdut.ready)
 .endc
 .end

@@ -263,43 +263,43 @@ Four reviewers read the circuit, benches, layout, model and documents at commit 
      - serious
      - A seventh attempt from the review's levers (damper shorted, 1.1 ohm base resistor, output refitted for gain at slow), kept only with every binding row, S21 at least 6.3 dB at slow and PAE at 24 GHz held; the failure note's blame corrected
      - sparams at every corner with the lead and Q 25, zload extrema, pae V2/V1 and V3/V1 at 24 and 30 GHz
-     - RESULT_R28
+     - seventh attempt recorded (failure note on the harmonic terminations): on the schematic S21 8.05 dB at slow, shorts held, V2/V1 0.298 at 24 GHz and V3/V1 0.105 at 30 GHz at typical, but the opens 0.73 to 1.83; not yet run on the drawn core, so not in the circuit (signoff/pending, seventh_attempt)
    * - R29
      - Under VSWR 2:1 at fast the collector peak reaches 3.28 V at 3 dBm and 3.83 V at 7 dBm, while the peak row sees only 50 ohms
      - serious
      - A load-mismatch bench at eight phases of VSWR 2:1, 27 GHz, 3 dBm, fast, with a project row at 3.5 V, and a recorded rating of the largest input that keeps the peak under 3.8 V
      - mismatch at fast, eight phases (row mismatch_peak); ``make rating``
-     - RESULT_R29
+     - row collector_peak_mismatch met at every phase in the full run; the rating search on the schematic rated 7.0 dBm (README); not rerun on the drawn core (signoff/pending, rating_drawn)
    * - R30
      - The large-signal deck stops with "timestep too small" in deep saturation, so the mismatch case cannot be shown
      - serious
      - The mismatch deck carries its own convergence settings, shown on the failing case; a stopped run gives no figure and fails its row
      - mismatch at fast, every phase
-     - RESULT_R30
+     - every phase of the mismatch bench ran to its end in the full run, with a lumped 2:1 load (failure note on the mismatch line's convergence)
    * - R31
      - The least mu is read at the sweep's edges behind the DC blocks
      - moderate
      - The sparams deck also prints the least of the interior minima of mu with its frequency (benches/include/interior_min.sp, with a known-answer deck); the README explains the edges
      - sparams at every corner, tests/test_deck_picks.py
-     - RESULT_R31
+     - mu_interior_min printed at every corner in the full run; the known-answer deck passes
    * - R32
      - The calibration adds a +2% mean error (cold, 30 samples), and 14 of 30 samples end further from 6 mA than at code 16
      - serious
      - The terms were separated by runs (bias-calibration-centring note): the power-down shift is the systematic term, and the cal deck's reltol of 1e-3 made wrong decisions at slow. The deck runs at 1e-4 and R_rep is lengthened to centre the trim; project rows hold the worst of 30 at cold to 6% and their mean to 1%
      - cal with 30 samples at cold (rows calibrated_iq_worst_cold and calibrated_iq_mean_cold), ``make cal-mc CORNER=slow``
-     - RESULT_R32
+     - 29 of 30 samples at cold in the full run: mean after trim +0.23%, sigma 2.01%, worst 6.36% against the 6% project row (signoff/pending); sample 4 stopped in the transient, which a 2 ns step limit in the cal deck cures (four-sample run after the full run, not yet a full run)
    * - R33
      - Settling of vrep - vref passes 350 ns in 11 of 30 samples at cold, against the 700 ns wait
      - moderate
      - The cal bench prints the worst settling over its samples and holds every sample to half the wait
      - cal with 30 samples at cold (row settling_mismatch_cold), startup at slow (row decision_settling)
-     - RESULT_R33
+     - slowest settling over the 29 finished samples at cold 285 ns against 350 ns (full run); decision_settling at slow met
    * - R34
      - The integrators' targets take no core count, delete earlier records, ignore parameters silently and run for minutes on bad input
      - serious
      - tools/integrator.py behind the make targets: JOBS honoured by every bench, the model bench too; records named by their parameters, a failed run kept beside the good one; every input checked before any simulation with a one-line error; ``make pae`` prints an eight-level table and judges no row
      - tests/test_integrator.py (each refusal, record keeping, the drive table)
-     - RESULT_R34
+     - tests/test_integrator.py passes (21 cases); the make targets refuse each bad input in one line before drawing or simulating
    * - R35
      - The datasheet lacks area, ratings, supply currents, calibration timing, harmonics, load mismatch and the other corners' curves
      - moderate
@@ -311,7 +311,7 @@ Four reviewers read the circuit, benches, layout, model and documents at commit 
      - serious
      - Both redrawn as compact blocks of multi-finger rows with the same matching; area rows in their configurations
      - signoff run of bias_mirror and bias_dac (rows block_area and dac_area)
-     - RESULT_R36
+     - bias_dac 17,453 um2, row dac_area met; bias_mirror 62,119 um2 against 40,000 um2, row block_area unmet (signoff/pending); both DRC and LVS clean (full run)
    * - R37
      - Figures copied by hand have drifted between the datasheet, pending and the review table
      - moderate
@@ -341,25 +341,25 @@ Four reviewers read the circuit, benches, layout, model and documents at commit 
      - serious
      - The merge is removed; the models configuration simulates signoff's own extraction, in which Magic writes every finger as its own instance
      - every bench on the drawn core; mirror spread bench
-     - RESULT_R47
+     - the mirrors' fingers keep their own draws in every bench of the full run (tools/merge_fingers.py, tests/test_merge_fingers.py); the DAC's and the amplifiers' fingers merge for run time (signoff/pending, mismatch_instances)
    * - R48
      - The HV PMOS mirrors read 0.57% sigma against their 0.4% budget
      - serious
      - Sense device and copy in one finger array with the copy's fingers at its centre, the IREF diode and copy in one common-centroid row; a bench for the mirrors' spread
      - mirror bench with 30 samples at cold (row mirror_spread)
-     - RESULT_R48
+     - mirror spread 0.758% sigma over 30 samples at cold against 0.4% (row mirror_spread, full run), unmet and in signoff/pending
    * - R49
      - The IREF diode and its copy sit in different blocks, and the replica is away from the array
      - serious
      - The diode moves into bias_mirror beside its copy, in one common-centroid row; the core floorplan (layout/core.tcl) places the mirror's replica edge against the array; a gradient case run once
      - layout/core.tcl; the gradient record in doc/records
-     - RESULT_R49
+     - the diode and copy share one row in bias_mirror; the floorplan places the replica edge against the array; the gradient case moves the held current 3.3% a kelvin at cold (doc/records/gradient.md)
    * - R50
      - The clock's range is not stated; at 40 MHz the wait is 350 ns against 306 ns of settling
      - moderate
      - CLK 10 to 20 MHz in the ports table and datasheet; the cal bench runs both ends at slow
      - cal at slow, f_clk 10e6 and 20e6 (rows clock_range_error and clock_range_wait)
-     - RESULT_R50
+     - rows clock_range_error and clock_range_wait met at slow at both ends in the full run
    * - R51
      - A claimed 29 uA held-state VDD current is an operating-point artefact; IREF's accuracy is not stated
      - minor

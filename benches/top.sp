@@ -33,13 +33,13 @@ option method=gear reltol=1e-4
 save v(vcc) v(vdd) i(vvcc) i(vvdd) v(done) v(rst_n)
 + v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.pd) v(xdut.cmp_clk)
 + v(xdut.xcore.vrep) v(xdut.xcore.vref) v(xdut.xcore.xmirror.collector)
-+ i(l.xdut.xcore.xrf.xsupply.l1) v(rfout)
++ i(l.xdut.xcore.xrf.xsupply.l1) v(rfout) v(iref)
 * Coarse TSTEP: the truncation-error control sets the step during the drive
 tran 10n $&t_stop_s
 echo "freq_hz = $&freq_hz" > top_params.txt
 echo "pavail_dbm = $&pavail" >> top_params.txt
 echo "t_rf = $&t_rf_s" >> top_params.txt
 echo "t_drive = $&t_drive_s" >> top_params.txt
-wrdata top_wave.txt v(vcc) v(vdd) i(vvcc) i(vvdd) v(done) v(rst_n) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.pd) v(xdut.cmp_clk) v(xdut.xcore.vrep) v(xdut.xcore.vref) v(xdut.xcore.xmirror.collector) i(l.xdut.xcore.xrf.xsupply.l1) v(rfout)
+wrdata top_wave.txt v(vcc) v(vdd) i(vvcc) i(vvdd) v(done) v(rst_n) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.pd) v(xdut.cmp_clk) v(xdut.xcore.vrep) v(xdut.xcore.vref) v(xdut.xcore.xmirror.collector) i(l.xdut.xcore.xrf.xsupply.l1) v(rfout) v(iref)
 .endc
 .end

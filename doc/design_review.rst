@@ -366,3 +366,9 @@ Four reviewers read the circuit, benches, layout, model and documents at commit 
      - The model takes VDD's idle power from its drive transients, not from operating points; the ports table and datasheet state that the held current scales with IREF
      - tests/test_model.py (IdleLogic)
      - the model's VDD power is the median of its drive runs' transient currents (tests/test_model.py); the ports table states IREF's weight
+   * - R52
+     - The IREF pin's voltage was unstated; a sink lacking compliance there moves the held current
+     - moderate
+     - The ports tables give the pin's voltage range, code held
+     - top at every corner (iref_pin_v)
+     - range in the ports tables (full run)

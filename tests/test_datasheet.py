@@ -257,6 +257,42 @@ class Configuration(unittest.TestCase):
         self.assertEqual([corner["name"] for corner in config["corner"]], ["typical", "slow", "fast", "cold"])
 
 
+class IrefPin(unittest.TestCase):
+    VCC = {"typical": 1.3, "slow": 1.2, "fast": 1.4, "cold": 1.2}
+    WORDS = "from 0.29 V (cold, VCC 1.2 V) to 0.60 V (fast, VCC 1.4 V)"
+
+    def test_voltages_of_every_corner(self):
+        voltages = datasheet.iref_pin_voltages(CASES / "datasheet_iref", list(self.VCC), self.VCC)
+        self.assertEqual(voltages, {"typical": 0.4912, "slow": 0.3561, "fast": 0.6034, "cold": 0.2873})
+
+    def test_least_and_greatest_with_their_corners(self):
+        voltages = {"typical": 0.4912, "slow": 0.3561, "fast": 0.6034, "cold": 0.2873}
+        self.assertEqual(datasheet.iref_pin_range(voltages, self.VCC), self.WORDS)
+
+    def test_missing_corner_fails(self):
+        with self.assertRaisesRegex(DatasheetError, "cannot read"):
+            datasheet.iref_pin_voltages(CASES / "datasheet_iref", ["typical", "hot"], {"typical": 1.3, "hot": 1.3})
+
+    def test_voltage_above_the_rail_fails(self):
+        with self.assertRaisesRegex(DatasheetError, "outside 0 to VCC"):
+            datasheet.iref_pin_voltages(CASES / "datasheet_iref_outside", ["cold"], {"cold": 1.2})
+
+    def test_range_is_replaced_once(self):
+        text = "| IREF | in | current | it reads from 0.00 V (cold, VCC 1.2 V) to 0.00 V (fast, VCC 1.4 V) here |"
+        self.assertEqual(datasheet.fill_iref_pin(text, self.WORDS, "ports"),
+                         f"| IREF | in | current | it reads {self.WORDS} here |")
+
+    def test_range_missing_or_twice_fails(self):
+        with self.assertRaisesRegex(DatasheetError, "0 times"):
+            datasheet.fill_iref_pin("| IREF | in | current | 50 uA |", self.WORDS, "ports")
+        with self.assertRaisesRegex(DatasheetError, "2 times"):
+            datasheet.fill_iref_pin(f"{self.WORDS}; {self.WORDS}", self.WORDS, "ports")
+
+    def test_readme_gives_the_range_once(self):
+        _, ports = datasheet.readme_parts(Path(datasheet.ROOT) / "README.md")
+        self.assertEqual(len(datasheet.IREF_PIN.findall(ports)), 1)
+
+
 class Merging(unittest.TestCase):
     def test_own_run_fills_only_unmeasured_rows(self):
         config = {"spec": [{"name": "s21_27g", "about": "S21"}, {"name": "model_pae_24g", "about": "model PAE"}]}

@@ -46,6 +46,22 @@ class Results(unittest.TestCase):
             with self.assertRaises(ResultsError):
                 readme_results.section(root, "x", ["alpha"])
 
+    def test_iref_pin_range_from_the_top_bench(self):
+        voltages = {"typical": 0.4912, "slow": 0.3561, "fast": 0.6034, "cold": 0.2873}
+        with tempfile.TemporaryDirectory() as folder:
+            for corner, volts in voltages.items():
+                path = Path(folder) / "build" / "signoff" / "iseran_pa" / "spec" / "top" / corner
+                path.mkdir(parents=True)
+                (path / "post.log").write_text(f"iq_ma = 6.05\niref_pin_v = {volts}\n")
+            words = readme_results.iref_pin_words(folder)
+        self.assertEqual(words, "from 0.29 V (cold, VCC 1.2 V) to 0.60 V (fast, VCC 1.4 V)")
+
+    def test_iref_pin_range_without_the_top_bench_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            root = run_root(folder, ["iseran_pa"])
+            with self.assertRaises(readme_results.datasheet.DatasheetError):
+                readme_results.iref_pin_words(root)
+
     def test_markers_must_stand_once(self):
         with self.assertRaises(ResultsError):
             readme_results.replace("no markers", "new")

@@ -39,6 +39,7 @@ FALLBACKS = {
     "comparator": ["--corner", "typical", "--samples", "0"],
     "cal": ["--corner", "cold"],
     "model": ["--corner", "typical"],
+    "top": ["--corner", "typical,slow,fast,cold"],
 }
 
 # Files that the benches read, for reusing a run of the same sources. The
@@ -641,6 +642,46 @@ def drive_points(blocks, path):
     return points
 
 
+# THE IREF PIN
+# The ports table gives the IREF pin's voltage with the code held, from the
+# least to the greatest over the corners, as the top bench's post script
+# prints it (iref_pin_v): the range over which the host's sink must deliver
+# its 50 uA.
+IREF_PIN = re.compile(r"from \S+ V \(\w+, VCC \S+ V\) to \S+ V \(\w+, VCC \S+ V\)")
+
+
+def iref_pin_voltages(folder, corners, vcc):
+    """iref_pin_v of the top bench at each corner of the run in folder (a spec folder)."""
+    voltages = {}
+    for corner in corners:
+        path = Path(folder) / "top" / corner / "post.log"
+        volts = read_printed(path, ["iref_pin_v"])["iref_pin_v"]
+        if not 0 < volts < vcc[corner]:
+            raise DatasheetError(f"{path}: iref_pin_v = {volts:g} V lies outside 0 to VCC ({vcc[corner]:g} V)")
+        voltages[corner] = volts
+    return voltages
+
+
+def iref_pin_range(voltages, vcc):
+    """The least and greatest pin voltage with their corners, in the words of the ports table."""
+    low = min(voltages, key=voltages.get)
+    high = max(voltages, key=voltages.get)
+    return (f"from {voltages[low]:.2f} V ({low}, VCC {vcc[low]:g} V) "
+            f"to {voltages[high]:.2f} V ({high}, VCC {vcc[high]:g} V)")
+
+
+def fill_iref_pin(text, words, path):
+    """The text with the IREF pin's range, which must stand in it once, replaced by words."""
+    count = len(IREF_PIN.findall(text))
+    if count != 1:
+        raise DatasheetError(f"{path} gives the IREF pin's voltage range {count} times, not once")
+    return IREF_PIN.sub(words, text)
+
+
+def corner_vcc(config):
+    return {corner["name"]: corner["params"]["vcc"] for corner in config["corner"]}
+
+
 # README PARTS
 
 def readme_parts(path):
@@ -824,6 +865,13 @@ def gather(options):
     sheet.noise_run = run
     sheet.noise = read_printed(log, ["noise_mv_rms"])
 
+    # IREF PIN
+    run, _ = inputs.find("top", f"top/{sheet.corners[0]}/post.log")
+    sheet.iref_run = run
+    sheet.iref_pin = iref_pin_voltages(run.folder, sheet.corners, corner_vcc(config))
+    sheet.ports = fill_iref_pin(sheet.ports, iref_pin_range(sheet.iref_pin, corner_vcc(config)),
+                                "the README's Ports table")
+
     # MODEL
     sheet.model = None
     sheet.model_missing = None
@@ -892,6 +940,9 @@ def operating_table(sheet):
         values = [get(corner) for corner in corners.values()]
         return f"{min(values):g}", f"{get(typical):g}", f"{max(values):g}"
 
+    pin = sheet.iref_pin
+    low, high = min(pin, key=pin.get), max(pin, key=pin.get)
+
     rows = [
         ("VCC", *spread(lambda corner: corner["params"]["vcc"]), "V", "collector, bias and DAC rail"),
         ("VDD", *spread(lambda corner: corner["vdd"]), "V", "comparator and logic rail"),
@@ -901,6 +952,9 @@ def operating_table(sheet):
         ("Load", "", "50", "", "ohm", "antenna, AC coupled"),
         ("IREF", "", "50", "", "uA", "drawn out of the pin by the host; the held array current scales with it "
          "(twice IREF gives about twice 6 mA), so its accuracy adds to the calibration error"),
+        ("IREF pin voltage", f"{pin[low]:.2f}", f"{pin['typical']:.2f}", f"{pin[high]:.2f}", "V",
+         f"with the code held and 50 uA drawn, least at the {low} corner and greatest at the {high} corner "
+         f"(top bench, {run_name(sheet, sheet.iref_run)}); the host's sink must deliver 50 uA over this range"),
         ("CLK", "10", "20", "20", "MHz", "calibration clock, VDD logic; rows clock_range_error and "
          "clock_range_wait run both ends at the slow corner"),
         ("VCC supply lead", "", "", "1", "nH", "the block carries its own decoupling and damping"),

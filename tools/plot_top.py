@@ -14,13 +14,12 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "post"))
-from calibration import CAL_VECTORS  # noqa: E402
 from measure import read_columns  # noqa: E402
-from top import read_parameters  # noqa: E402
+from top import TOP_VECTORS, read_parameters  # noqa: E402
 
 
 def main(folder, output, run_name):
-    time, wave = read_columns(os.path.join(folder, "top_wave.txt"), CAL_VECTORS + ["rfout"])
+    time, wave = read_columns(os.path.join(folder, "top_wave.txt"), TOP_VECTORS)
     parameters = read_parameters(os.path.join(folder, "top_params.txt"))
     microseconds = time * 1e6
     level = np.maximum(wave["vdd"] / 2, 0.3)

@@ -11,6 +11,10 @@ from measure import MeasureError, fundamental_power, mean_over, pae_pct, read_co
 LOAD_OHM = 50.0
 WINDOW_S = 1e-9  # last ns of a 3 ns drive
 
+# The calibration's vectors, the output and the IREF pin, in the order of the
+# deck's wrdata
+TOP_VECTORS = CAL_VECTORS + ["rfout", "iref"]
+
 
 def read_parameters(path):
     values = {}
@@ -31,11 +35,14 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         parameters = read_parameters(os.path.join(folder, "top_params.txt"))
-        time, wave = read_columns(os.path.join(folder, "top_wave.txt"), CAL_VECTORS + ["rfout"])
+        time, wave = read_columns(os.path.join(folder, "top_wave.txt"), TOP_VECTORS)
         wave["time"] = time
         t_rf, t_end = parameters["t_rf"], parameters["t_rf"] + parameters["t_drive"]
         figures, window = analyse(wave, t_stop=t_rf)
         figures["idle_ma"] = quiescent_supply_ma(wave, window)
+        # The IREF pin with the code held, the bench's sink drawing 50 uA: the
+        # voltage at which a host's sink must deliver its current
+        figures["iref_pin_v"] = mean_over(time, wave["iref"], *window)
 
         start = t_end - WINDOW_S
         periods = int(WINDOW_S * parameters["freq_hz"])

@@ -287,13 +287,13 @@ Four reviewers read the circuit, benches, layout, model and documents at commit 
      - serious
      - The terms were separated by runs (bias-calibration-centring note): the power-down shift is the systematic term, and the cal deck's reltol of 1e-3 made wrong decisions at slow. The deck runs at 1e-4 and R_rep is lengthened to centre the trim; project rows hold the worst of 30 at cold to 6% and their mean to 1%
      - cal with 30 samples at cold (rows calibrated_iq_worst_cold and calibrated_iq_mean_cold), ``make cal-mc CORNER=slow``
-     - 29 of 30 samples at cold in the full run: mean after trim +0.23%, sigma 2.01%, worst 6.36% against the 6% project row (signoff/pending); sample 4 stopped in the transient, which a 2 ns step limit in the cal deck cures (four-sample run after the full run, not yet a full run)
+     - all 30 samples at cold ran in the full run, carried through by the cal deck's 2 ns step limit: mean after trim +0.25%, sigma 2.02%, worst 6.36% (sample 22) against the 6% project row (signoff/pending)
    * - R33
      - Settling of vrep - vref passes 350 ns in 11 of 30 samples at cold, against the 700 ns wait
      - moderate
      - The cal bench prints the worst settling over its samples and holds every sample to half the wait
      - cal with 30 samples at cold (row settling_mismatch_cold), startup at slow (row decision_settling)
-     - slowest settling over the 29 finished samples at cold 285 ns against 350 ns (full run); decision_settling at slow met
+     - slowest settling over the 30 samples at cold 278 ns (sample 17) against 350 ns (full run); decision_settling at slow met
    * - R34
      - The integrators' targets take no core count, delete earlier records, ignore parameters silently and run for minutes on bad input
      - serious

@@ -1,3 +1,4 @@
+import argparse
 import contextlib
 import io
 import math
@@ -287,6 +288,13 @@ class IrefPin(unittest.TestCase):
             datasheet.fill_iref_pin("| IREF | in | current | 50 uA |", self.WORDS, "ports")
         with self.assertRaisesRegex(DatasheetError, "2 times"):
             datasheet.fill_iref_pin(f"{self.WORDS}; {self.WORDS}", self.WORDS, "ports")
+
+    def test_own_run_of_the_top_bench_takes_every_corner(self):
+        config = {"corner": [{"name": name} for name in self.VCC], "bench": [{"name": "top"}]}
+        with tempfile.TemporaryDirectory() as runs:
+            options = argparse.Namespace(runs=runs, config=datasheet.CONFIG, jobs=2, no_runs=True)
+            with self.assertRaisesRegex(DatasheetError, "top --corner typical,slow,fast,cold -j 2"):
+                datasheet.Inputs(options, config, None).run("top")
 
     def test_readme_gives_the_range_once(self):
         _, ports = datasheet.readme_parts(Path(datasheet.ROOT) / "README.md")

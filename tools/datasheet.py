@@ -32,14 +32,15 @@ ICMAX_MA = 3.5  # per 0.07 x 0.9 um emitter, one to each nx = 1 device
 # Figures of command benches are taken as printed; their source is the bench's.
 COMMAND_SOURCES = {"model": "model", "logic": "RTL", "flow": "routed logic"}
 
-# Benches that the datasheet runs itself when the sign-off run lacks their files
+# Benches that the datasheet runs itself when the sign-off run lacks their files;
+# {corners} stands for every corner of the configuration
 FALLBACKS = {
     "pae": ["--corner", "typical"],
     "sparams": ["--corner", "typical"],
     "comparator": ["--corner", "typical", "--samples", "0"],
     "cal": ["--corner", "cold"],
     "model": ["--corner", "typical"],
-    "top": ["--corner", "typical,slow,fast,cold"],
+    "top": ["--corner", "{corners}"],
 }
 
 # Files that the benches read, for reusing a run of the same sources. The
@@ -537,7 +538,9 @@ class Inputs:
 
     def run(self, bench):
         out = Path(self.options.runs) / bench
-        command = ["signoff", "sim", self.options.config, bench, *FALLBACKS[bench],
+        corners = ",".join(corner["name"] for corner in self.config["corner"])
+        command = ["signoff", "sim", self.options.config, bench,
+                   *(argument.replace("{corners}", corners) for argument in FALLBACKS[bench]),
                    "-j", str(self.options.jobs), "--out", str(out)]
         text = " ".join(command)
         commit, changes = tree_state(ROOT)
@@ -868,9 +871,9 @@ def gather(options):
     # IREF PIN
     run, _ = inputs.find("top", f"top/{sheet.corners[0]}/post.log")
     sheet.iref_run = run
-    sheet.iref_pin = iref_pin_voltages(run.folder, sheet.corners, corner_vcc(config))
-    sheet.ports = fill_iref_pin(sheet.ports, iref_pin_range(sheet.iref_pin, corner_vcc(config)),
-                                "the README's Ports table")
+    vcc = corner_vcc(config)
+    sheet.iref_pin = iref_pin_voltages(run.folder, sheet.corners, vcc)
+    sheet.ports = fill_iref_pin(sheet.ports, iref_pin_range(sheet.iref_pin, vcc), "the README's Ports table")
 
     # MODEL
     sheet.model = None

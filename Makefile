@@ -19,7 +19,7 @@ CHECK = python3 tools/integrator.py check $@ $(GIVEN)
 
 RTL_IMAGE := build/rtl/sar_cal.vvp
 
-.PHONY: all rtl layout layout-plots sparams pae cal-mc rating logic flow datasheet model-check model-sweep model-mismatch model-sweep-record model-mismatch-record test clean
+.PHONY: all rtl layout layout-plots latchup sparams pae cal-mc rating logic flow datasheet model-check model-sweep model-mismatch model-sweep-record model-mismatch-record test clean
 
 all: rtl
 
@@ -66,11 +66,21 @@ layout:
 # The integrator runs draw the core once, and again when a source changes
 DRAWN := $(BLOCKS:%=build/layout/%.gds) build/extracted/bias_dac.merged.spice build/extracted/bias_mirror.merged.spice
 
-$(DRAWN) &: $(wildcard layout/*) circuit/pa_array.sp circuit/bias_dac.sp circuit/bias_mirror.sp tools/merge_fingers.py
+$(DRAWN) &: $(filter-out layout/latchup.drc,$(wildcard layout/*)) circuit/pa_array.sp circuit/bias_dac.sp circuit/bias_mirror.sp tools/merge_fingers.py
 	$(MAKE) layout
 
 layout-plots: layout
 	$(PYTHON_EXE) tools/plot_layout.py
+
+# LATCH-UP SPACING
+# The kit's rule LU.b as its rule table words it, on each drawn block and the
+# core (layout/latchup.drc), which the sign-off command does not run. Every
+# cell is checked, and any marker fails the target.
+latchup: $(DRAWN)
+	mkdir -p build/latchup
+	status=0; for cell in $(BLOCKS) core; do \
+	  klayout -b -r layout/latchup.drc -rd input=build/layout/$$cell.gds -rd report=build/latchup/$$cell.lyrdb || status=1; \
+	done; exit $$status
 
 # INTEGRATOR RUNS
 # Each target checks its parameters before it draws or simulates anything,
@@ -134,6 +144,7 @@ model-mismatch-record:
 # TESTS
 test: all layout
 	python3 -m unittest discover -s tests
+	$(MAKE) --no-print-directory latchup
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run -j $(JOBS) $$config; done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending

@@ -372,3 +372,9 @@ Four reviewers read the circuit, benches, layout, model and documents at commit 
      - The ports tables give the pin's voltage range, code held
      - top at every corner (iref_pin_v)
      - range in the ports tables (full run)
+   * - R53
+     - Each side of the mirror's 200u/10u input pair as four 50 um fingers in one ring leaves the middle of its N+ diffusion about 21 um from a substrate tie, over the 20 um of LU.b; the kit's deck, which the sign-off command runs, marks only diffusion that no grown tie reaches
+     - serious
+     - Each side drawn as two four-finger 25 um halves in their own rings, crossed about the pair's centre; layout/latchup.drc checks LU.b as the rule table words it
+     - ``make latchup`` on each drawn block and the core, in ``make test``; tests/test_latchup.py with the planted patch tests/cases/latchup_wide_pair.patch
+     - no marker on pa_array, bias_dac, bias_mirror or the core (full run); the planted patch gives the two markers in tests/test_latchup.py

@@ -401,6 +401,10 @@ foreach {name low high} {dummy vss vss ref3 vss rref3 ref1 rref1 vref rep vss vr
 # FLOORPLAN
 # Columns from the west edge, which faces the array: the replica and reference
 # group first, then the mirrors, the amplifiers and the biases.
+# The second amplifier's 200u/10u input pair stands as a cross-coupled quad,
+# each half four 25 um fingers in its own ring: the halves of a side sit
+# diagonally about the pair's centre, and no part of their N+ diffusion lies
+# more than 20 um from a substrate tie (LU.b).
 set columns [list \
     [list \
         [list hbt] \
@@ -427,7 +431,8 @@ set columns [list \
         [list row [list [plain sg13_hv_pmos 50 1 6 fold1a foldbias vcc vcc] [plain sg13_hv_pmos 50 1 6 fold1b foldbias vcc vcc] [plain sg13_hv_pmos 50 0.5 6 mirror1 vcasp fold1a fold1a] [plain sg13_hv_pmos 50 0.5 6 sgate vcasp fold1b fold1b]]] \
     ] \
     [list \
-        [list row [list [plain sg13_hv_nmos 50 10 4 fold2a referenceinput tail2 vss] [plain sg13_hv_nmos 50 10 4 fold2b copyinput tail2 vss]]] \
+        [list row [list [plain sg13_hv_nmos 25 10 4 fold2a referenceinput tail2 vss] [plain sg13_hv_nmos 25 10 4 fold2b copyinput tail2 vss]]] \
+        [list row [list [plain sg13_hv_nmos 25 10 4 fold2b copyinput tail2 vss] [plain sg13_hv_nmos 25 10 4 fold2a referenceinput tail2 vss]]] \
         [list row [list [plain sg13_hv_nmos 30 4 2 mirror2 referenceinput mirrordrain vss] [plain sg13_hv_nmos 30 6 1 mirrordrain mirror2 vss vss] [plain sg13_hv_nmos 30 6 1 cgate mirror2 vss vss] \
             [plain sg13_hv_nmos 10 2 2 tail2 nbias vss vss] [plain sg13_hv_nmos 10 2 1 sourcebias nbias vss vss] [plain sg13_hv_nmos 10 2 1 foldbias nbias vss vss] \
             [plain sg13_hv_nmos 10 2 1 nbias nbias vss vss] [plain sg13_hv_nmos 10 8 1 vcasp nbias vss vss] [plain sg13_hv_nmos 10 2 1 vtarget nbias vss vss]]] \

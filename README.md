@@ -172,6 +172,8 @@ Rows that are not met are listed in signoff/pending with their reasons; stretch 
 
 The project needs `signoff`, the sign-off command installed on the build machine. It runs every bench at the locked corners (typical, slow, fast and cold), holds each figure to the specification and prints its verdict on its last line. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
 
+The kit's deck, which the sign-off command runs for DRC, marks a device under rule LU.b only where no substrate tie comes within 20 um of any of its N+ diffusion, and an analog cell takes no deck of the project's own. So `make latchup`, part of `make test`, runs layout/latchup.drc on each drawn block and on the core: it marks each part of the N+ diffusion outside NWell that lies over 20 um from a substrate tie, as the kit's rule table words LU.b, and fails on any marker.
+
 ## Use
 
 The flow needs ngspice 45 with its XSPICE d_cosim code model and Icarus Verilog's ivlng and libvvp, Icarus Verilog 13, Magic, Netgen and KLayout, Yosys and OpenROAD with the OpenROAD flow scripts under FLOW_HOME (default /opt/orfs/flow), Python 3 with NumPy and matplotlib, the IHP SG13G2 kit under PDK_ROOT, GNU make and `signoff`. `.ci/run` installs the Debian and Python packages, runs `make test` and then `make datasheet`.
@@ -182,7 +184,7 @@ Run the main job, a drive sweep at 27 GHz on the default kit:
 
 It prints Pin, Pout, gain and PAE at eight drive levels from -3 to 7.5 dBm and the OP1dB, and judges no row.
 
-Pass the tests (the layout, the unit tests and `signoff run` on every configuration):
+Pass the tests (the layout, the unit tests, the latch-up check and `signoff run` on every configuration):
 
     make test
 
@@ -191,6 +193,7 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make layout` | draws the core into build/layout |
+| `make latchup` | the latch-up check of each drawn block and the core, with its markers in build/latchup |
 | `make sparams CORNER=slow` | S-parameters, K and mu from 1 to 90 GHz, and a Touchstone file |
 | `make pae` | the drive sweep at FREQ (24e9 to 30e9, default 27e9) |
 | `make cal-mc` | calibration over 30 fixed-seed mismatch samples (SAMPLES, SEED), at the cold corner unless CORNER says otherwise, with a table of each sample's error and the worst, mean and sigma |

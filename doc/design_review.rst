@@ -287,13 +287,13 @@ Four reviewers read the circuit, benches, layout, model and documents at commit 
      - serious
      - The terms were separated by runs (bias-calibration-centring note): the power-down shift is the systematic term, and the cal deck's reltol of 1e-3 made wrong decisions at slow. The deck runs at 1e-4 and R_rep is lengthened to centre the trim; project rows hold the worst of 30 at cold to 6% and their mean to 1%
      - cal with 30 samples at cold (rows calibrated_iq_worst_cold and calibrated_iq_mean_cold), ``make cal-mc CORNER=slow``
-     - all 30 samples at cold ran in the full run, carried through by the cal deck's 2 ns step limit: mean after trim +0.25%, sigma 2.02%, worst 6.36% (sample 22) against the 6% project row (signoff/pending)
+     - all 30 samples at cold ran in the full run, carried through by the cal deck's 2 ns step limit: mean after trim +0.14%, sigma 2.11%, worst 5.98% (sample 22) against the 6% project row, met
    * - R33
      - Settling of vrep - vref passes 350 ns in 11 of 30 samples at cold, against the 700 ns wait
      - moderate
      - The cal bench prints the worst settling over its samples and holds every sample to half the wait
      - cal with 30 samples at cold (row settling_mismatch_cold), startup at slow (row decision_settling)
-     - slowest settling over the 30 samples at cold 278 ns (sample 17) against 350 ns (full run); decision_settling at slow met
+     - slowest settling over the 30 samples at cold 287 ns (sample 14) against 350 ns (full run); decision_settling at slow met
    * - R34
      - The integrators' targets take no core count, delete earlier records, ignore parameters silently and run for minutes on bad input
      - serious
@@ -347,7 +347,7 @@ Four reviewers read the circuit, benches, layout, model and documents at commit 
      - serious
      - Sense device and copy in one finger array with the copy's fingers at its centre, the IREF diode and copy in one common-centroid row; a bench for the mirrors' spread
      - mirror bench with 30 samples at cold (row mirror_spread)
-     - mirror spread 0.758% sigma over 30 samples at cold against 0.4% (row mirror_spread, full run), unmet and in signoff/pending
+     - mirror spread 0.514% sigma over 30 samples at cold against 0.4% (row mirror_spread, full run), unmet and in signoff/pending
    * - R49
      - The IREF diode and its copy sit in different blocks, and the replica is away from the array
      - serious

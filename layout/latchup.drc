@@ -11,10 +11,13 @@
 #
 # Layers as the kit's deck derives them: the p-well is everything outside
 # NWell and the p-well block; N+ is Activ without pSD or the nSD block; a
-# substrate tie is Activ under pSD in the p-well. The ties grow in 0.5 um
-# steps with octagonal corners, as the kit's deck grows them, so the reach
-# stays within 0.5 um of a true 20 um distance. The run fails when a part is
-# marked, and the report holds the markers.
+# substrate tie is Activ under pSD in the p-well. The reach is each tie
+# painted with a 64-sided polygon inscribed in a 20 um circle, so that every
+# part over 20 um from every tie is marked; the polygon's sides fall at most
+# 24 nm inside the circle, so a part from 19.976 um out may be marked too. The
+# kit's deck grows its ties as octagons instead, which reach 21.6 um along
+# some directions. The run fails when a part is marked, and the report holds
+# the markers.
 
 # Both paths are taken from the working folder.
 layout_file = File.expand_path($input)
@@ -23,10 +26,9 @@ File.file?(layout_file) || raise("LU.b: no layout #{layout_file}")
 File.directory?(File.dirname(report_file)) || raise("LU.b: no folder for the report #{report_file}")
 source(layout_file)
 report("latch-up spacing (LU.b)", report_file)
-deep
 
 REACH = 20.0
-STEP = 0.5
+SIDES = 64
 
 activ = input(1, 0)
 psd = input(14, 0)
@@ -38,12 +40,8 @@ pwell = extent.sized(0.0).not(pwell_block).not(nwell)
 n_diffusion = activ.not(psd.join(nsd_block)).and(pwell)
 ties = activ.and(psd).and(pwell)
 
-reach = ties
-grown = 0.0
-while grown < REACH
-  reach = reach.sized(STEP.um, octagon_limit)
-  grown += STEP
-end
+pen = RBA::DPolygon.new((0...SIDES).map { |k| RBA::DPoint.new(REACH * Math.cos(2 * Math::PI * k / SIDES), REACH * Math.sin(2 * Math::PI * k / SIDES)) })
+reach = DRC::DRCLayer.new(self, ties.data.minkowski_sum(pen.to_itype(dbu)))
 
 far = n_diffusion.not(reach)
 far.output("LU.b", "Part of the N+ diffusion outside NWell over 20 um from a substrate tie")

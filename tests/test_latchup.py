@@ -9,6 +9,7 @@ import unittest
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 SCRIPT = os.path.join(ROOT, "layout", "latchup.drc")
 RING = os.path.join(ROOT, "tests", "cases", "latchup", "ring.py")
+CORNER = os.path.join(ROOT, "tests", "cases", "latchup", "corner.py")
 PATCH = os.path.join(ROOT, "tests", "cases", "latchup_wide_pair.patch")
 MAGICRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "magic", "ihp-sg13g2.magicrc")
 MARKER = re.compile(r"^LU\.b marker at \((-?\d+\.\d+), (-?\d+\.\d+)\)", re.M)
@@ -22,11 +23,20 @@ def check(gds, folder):
     return run.returncode, [(float(x), float(y)) for x, y in MARKER.findall(run.stdout)], run.stdout + run.stderr
 
 
-def ring(folder, width, height):
-    gds = os.path.join(folder, "ring.gds")
-    subprocess.run(["klayout", "-b", "-r", RING, "-rd", f"out={gds}", "-rd", f"width={width}", "-rd", f"height={height}"],
-                   check=True, capture_output=True, timeout=600)
+def draw(script, folder, **values):
+    """Draw one case with its KLayout script into folder/case.gds."""
+    gds = os.path.join(folder, "case.gds")
+    settings = [item for name, value in values.items() for item in ("-rd", f"{name}={value}")]
+    subprocess.run(["klayout", "-b", "-r", script, "-rd", f"out={gds}", *settings], check=True, capture_output=True, timeout=600)
     return gds
+
+
+def ring(folder, width, height):
+    return draw(RING, folder, width=width, height=height)
+
+
+def corner(folder, distance, angle):
+    return draw(CORNER, folder, distance=distance, angle=angle)
 
 
 class Ring(unittest.TestCase):
@@ -56,6 +66,23 @@ class Ring(unittest.TestCase):
             status, markers, output = check(ring(folder, 41.8, 25.0), os.path.join(folder, "none"))
         self.assertNotEqual(status, 0, output)
         self.assertIn("no folder for the report", output)
+
+
+class Distance(unittest.TestCase):
+    """A 20 nm N+ diffusion off a small tie's corner: the reach is 20 um, to within 24 nm, in every direction."""
+
+    def test_beyond_20um_marked_in_every_direction(self):
+        for angle in (0, 22.5, 45, 67.5):
+            with self.subTest(angle=angle), tempfile.TemporaryDirectory() as folder:
+                status, markers, output = check(corner(folder, 20.1, angle), folder)
+                self.assertNotEqual(status, 0, output)
+                self.assertEqual(len(markers), 1, output)
+
+    def test_within_20um_clean_in_every_direction(self):
+        for angle in (0, 22.5, 45, 67.5):
+            with self.subTest(angle=angle), tempfile.TemporaryDirectory() as folder:
+                status, markers, output = check(corner(folder, 19.9, angle), folder)
+                self.assertEqual(status, 0, output)
 
 
 class PlantedWidePair(unittest.TestCase):

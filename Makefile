@@ -76,7 +76,9 @@ layout-plots: layout
 # The kit's rule LU.b as its rule table words it, on each drawn block and the
 # core (layout/latchup.drc), which the sign-off command does not run. Every
 # cell is checked, and any marker fails the target.
-latchup: $(DRAWN)
+latchup:
+	@$(CHECK)
+	$(MAKE) --no-print-directory $(DRAWN)
 	mkdir -p build/latchup
 	status=0; for cell in $(BLOCKS) core; do \
 	  klayout -b -r layout/latchup.drc -rd input=build/layout/$$cell.gds -rd report=build/latchup/$$cell.lyrdb || status=1; \

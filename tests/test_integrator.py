@@ -55,6 +55,7 @@ class Refusals(unittest.TestCase):
         self.assertIn("does not take TEMP", self.refuse("model-check", {"TEMP": "85"}))
         self.assertIn("does not take SAMPLES", self.refuse("pae", {"SAMPLES": "3"}))
         self.assertIn("does not take CORNER", self.refuse("datasheet", {"CORNER": "slow"}))
+        self.assertIn("does not take CORNER", self.refuse("latchup", {"CORNER": "slow"}))
 
     def test_bad_core_count(self):
         self.assertIn("JOBS=0", self.refuse("pae", {}, {**KIT, "JOBS": "0"}))

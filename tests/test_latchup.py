@@ -40,7 +40,7 @@ def corner(folder, distance, angle):
 
 
 class Ring(unittest.TestCase):
-    """One N+ diffusion in a substrate tie ring, the size of one half of the input pair as drawn."""
+    """One N+ diffusion in a substrate tie ring: 41.8 by 25 um is one of the input pair's four-finger devices as drawn, 41.8 by 50 um the same with 50 um fingers."""
 
     def test_50um_fingers_marked_at_the_middle(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -37,6 +37,7 @@ TARGETS = {
     "model-sweep": {"corner": "typical", "takes": {"CORNER"}},
     "model-mismatch": {"corner": "typical", "takes": {"CORNER", "DRAWS", "SEED"}},
     "datasheet": {"takes": set(), "why": "it reads the sign-off run"},
+    "latchup": {"takes": set(), "why": "it checks the drawn layout, which no corner bears on"},
     "rating": {"bench": "mismatch", "corner": "fast", "takes": set(),
                "why": "the rating is set at the fast corner's own conditions"},
 }
